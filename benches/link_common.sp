@@ -31,11 +31,9 @@ vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 vreq cal_req 0 pwl(0 0 40n 0 40.1n {vdd})
 
 * TERMINATION CODE
-* The code that the trim procedure of the step bench picks at each corner
-* (tt 9, ss_cold 14, ff_hot 7), told apart by VDD. The procedure can't run here,
-* because the co-simulated logic does not restart after a first analysis, so
-* this deck runs a single transient.
-.param term_code = {vdd < 1.7 ? 14 : (vdd > 1.9 ? 7 : 9)}
+* term_code is the code that the trim procedure of the step deck picked on the
+* same netlist, corner and VTX, given by benches/link_trimmed.sh ahead of this
+* deck.
 vterm4 term4 0 {vdd * floor(term_code / 16)}
 vterm3 term3 0 {vdd * (floor(term_code / 8) - 2 * floor(term_code / 16))}
 vterm2 term2 0 {vdd * (floor(term_code / 4) - 2 * floor(term_code / 8))}

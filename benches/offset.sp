@@ -14,9 +14,10 @@ ibias vdd ibias 20u
 
 * INPUT
 * Each side is driven through the line's 103 ohm. The differential ramps from
-* -30 to +30 mV at the receiver before calibration, and from -10 to +10 mV after it.
-vinp sp 0 pwl(0 {vtx/2 - sw/2} 30n {vtx/2 - sw/2} 330n {vtx/2 + sw/2} 335n {vtx/2 - sw/6} 820n {vtx/2 - sw/6} 1020n {vtx/2 + sw/6})
-vinn sn 0 pwl(0 {vtx/2 + sw/2} 30n {vtx/2 + sw/2} 330n {vtx/2 - sw/2} 335n {vtx/2 + sw/6} 820n {vtx/2 + sw/6} 1020n {vtx/2 - sw/6})
+* -30 to +30 mV at the receiver before calibration, and from -10 to +10 mV after
+* it. Each sampler decides every 2 ns, so both ramps resolve 0.4 mV.
+vinp sp 0 pwl(0 {vtx/2 - sw/2} 30n {vtx/2 - sw/2} 330n {vtx/2 + sw/2} 335n {vtx/2 - sw/6} 725n {vtx/2 - sw/6} 825n {vtx/2 + sw/6})
+vinn sn 0 pwl(0 {vtx/2 + sw/2} 30n {vtx/2 + sw/2} 330n {vtx/2 - sw/2} 335n {vtx/2 + sw/6} 725n {vtx/2 + sw/6} 825n {vtx/2 - sw/6})
 XRsp sp rxp sky130_fd_pr__res_generic_po w=2 l=4.3
 XRsn sn rxn sky130_fd_pr__res_generic_po w=2 l=4.3
 
@@ -44,7 +45,7 @@ set num_threads=1
 save rxp rxn d0 d1 cal_done vdd trim4 trim3 trim2 trim1 trim0
 + xcal.code0_4 xcal.code0_3 xcal.code0_2 xcal.code0_1 xcal.code0_0
 + xcal.code1_4 xcal.code1_3 xcal.code1_2 xcal.code1_1 xcal.code1_0
-tran 10p 1030n
+tran 20p 830n
 let half = v(vdd)[0] / 2
 let vin = v(rxp) - v(rxn)
 let t0 = -1
@@ -57,9 +58,9 @@ let tcal = -1
 meas tran t0 when v(d0)=$&half rise=1 from=31n to=330n
 meas tran t1 when v(d1)=$&half rise=1 from=31n to=330n
 meas tran tcal when v(cal_done)=$&half rise=1
-meas tran t0c when v(d0)=$&half rise=1 from=821n to=1020n
-meas tran t1c when v(d1)=$&half rise=1 from=821n to=1020n
-if t0 gt 0 and t1 gt 0 and t0c gt 0 and t1c gt 0 and tcal gt 0 and tcal lt 815n
+meas tran t0c when v(d0)=$&half rise=1 from=726n to=825n
+meas tran t1c when v(d1)=$&half rise=1 from=726n to=825n
+if t0 gt 0 and t1 gt 0 and t0c gt 0 and t1c gt 0 and tcal gt 0 and tcal lt 720n
   let s0 = t0 - 0.5n
   let s1 = t1 - 0.5n
   let s0c = t0c - 0.5n

@@ -1,17 +1,25 @@
-* rx_clkbuf: clock buffer for one sampler, evaluation at once and reset late
+* rx_clkbuf: clock buffer for one sampler, with an evaluation window of fixed length
 .subckt rx_clkbuf clk clkn vdd vss
-* clkn = nor(clk, late), where late is clk through two slow inverters. clkn falls
-* as soon as clk rises, so evaluation starts at once. It rises only when late has
-* fallen too, which holds this sampler's reset back until the other sampler, which
-* evaluates at that edge, has integrated its input. The reset otherwise kicks the
-* shared preamp outputs during the other sampler's decision.
-XMd1n d1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd1p d1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMd2n late d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd2p late d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* NOR: parallel NMOS for the fast fall, series PMOS for the late rise
-XMna clkn clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMnb clkn late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpa mid late vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMpb clkn clk mid vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* clkn = nand(clk, lateb), where lateb is clk inverted through three stages.
+* clkn falls as soon as clk rises, so evaluation starts at once, and rises again
+* when lateb falls, about 500 ps later at tt. Each sampler therefore resets well
+* before the other sampler starts to integrate at the opposite clock edge, and
+* its reset kick on the shared preamp outputs has decayed by then. The window
+* tracks the sampler's own decision time across the corners because both are
+* set by the same devices.
+
+* DELAY CHAIN
+XMd1n d1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd1p d1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* short last stage, so the NAND's gate load does not stretch the window
+XMd3n lateb d2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMd3p lateb d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48 as=0.48 pd=3.98 ps=3.98
+
+* NAND
+XMna clkn clk mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMnb mid lateb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMpa clkn lateb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMpb clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends rx_clkbuf

@@ -4,19 +4,20 @@
 * STRONGARM
 * PMOS input because the preamp output sits near 0.42 V. The tail turns on when
 * clkn falls, and the NMOS resets pull every inner node low while clkn is high.
-XMtail s clkn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.74 ps=20.61
-* LVT leaves the tail headroom at ss, 0 C with the input at 0.48 V. 8 um keeps
-* the offset sigma near 8 mV; it is wide enough only because the clock buffer
-* holds back the other sampler's reset kick.
-XMinp x inp s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMinn y inn s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-* cross-coupled pair, wide for fast regeneration; outb rises first when inp > inn.
-* LVT NMOS start pulling the losing side down before both outputs reach a
-* standard threshold, which saves about 50 ps at ss, 0 C.
-XMpa outa outb x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMpb outb outa y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMna outa outb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnb outb outa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail s clkn vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.35 pd=26.32 ps=32.9
+* LVT leaves the tail headroom at ss, 0 C with the input at 0.45 V. l=0.45
+* integrates longer before the latch takes over, which divides the latch's own
+* mismatch; a longer pair is too slow at ss, 0 C.
+XMinp x inp s vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.45 nf=4 ad=1.74 as=2.61 pd=13.74 ps=20.61
+XMinn y inn s vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.45 nf=4 ad=1.74 as=2.61 pd=13.74 ps=20.61
+* cross-coupled pair; outb rises first when inp > inn. These devices set most
+* of the sampler's offset, so they are twice as wide as in the first cut. LVT
+* NMOS start pulling the losing side down before both outputs reach a standard
+* threshold, which saves about 50 ps at ss, 0 C.
+XMpa outa outb x vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMpb outb outa y vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMna outa outb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnb outb outa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * resets
 XMra outa clkn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMrb outb clkn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -14,7 +14,7 @@ module rx_cal (
 
   localparam logic [4:0] TRIM_MID = 5'd16;
   localparam int SETTLE_STEPS = 4;  // 32 ns for the preamp after cal_short
-  localparam int DISCARD_STEPS = 2;  // decisions taken while a new code settles
+  localparam int DISCARD_STEPS = 1;  // decisions taken while a new code settles
   localparam int LAST_SLOT = DISCARD_STEPS + 2;  // three votes a bit
 
   typedef enum logic [1:0] {

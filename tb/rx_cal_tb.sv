@@ -52,7 +52,7 @@ module rx_cal_tb;
 
   always @(posedge cal_req) request_time = $realtime;
 
-  always @(posedge cal_done) check($realtime - request_time >= 54 * 8, "cal_done only after a whole calibration");
+  always @(posedge cal_done) check($realtime - request_time >= 44 * 8, "cal_done only after a whole calibration");
 
   // Icarus gives $isunknown of a concatenation as 1, so the reduction is used.
   function automatic bit outputs_known();
