@@ -1,24 +1,37 @@
 # butterm build and checks, run from the project root
 
 PYTHON ?= python3
+# the Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := benches/line15mm.sp benches/prbs7_1g.sp benches/prbs7_2g.sp
+CONFIGS := signoff/receiver.toml signoff/butterm.toml
+GENERATED := benches/line15mm.sp benches/prbs7_1g.sp benches/prbs7_2g.sp benches/rx_term_wiring.sp
 
-.PHONY: all build generated link test check clean
+.PHONY: all build generated layout layout-png link test check crossings phase-window clean
 
 all: build
 
 include mk/rx_cal.mk
 
-build: rx_cal generated
+build: rx_cal generated layout
+
+# LAYOUT
+# GDS of every receiver cell, and the termination's pin wiring for the benches
+layout:
+	$(LAYOUT_PYTHON) layout/receiver.py build/layout
+
+# pictures of the drawn receiver for the documents, whole and its active corner
+layout-png: layout
+	$(LAYOUT_PYTHON) doc/plot_layout.py build/layout/rx_top.gds doc/receiver_layout.png
+	$(LAYOUT_PYTHON) doc/plot_layout.py build/layout/rx_top.gds doc/receiver_core.png 326 158 408 233
 
 # GENERATED FILES
 # The committed copies must equal a fresh run of their generators.
-generated:
+generated: layout
 	mkdir -p build/generated
 	$(PYTHON) benches/make_ladder.py build/generated/line15mm.sp
 	PYTHONPATH=python $(PYTHON) benches/make_prbs.py --out-dir build/generated
+	cp build/layout/rx_term_wiring.sp build/generated/
 	for file in $(notdir $(GENERATED)); do cmp build/generated/$$file benches/$$file; done
 
 # MAIN JOB
@@ -30,13 +43,47 @@ link: build
 test: build rx_cal_lint rx_cal_tb
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
+# Both configurations run at once, so that the short one fills the cores that
+# the long link runs leave idle; each log is printed when both have ended.
 check: test
+	@mkdir -p build/check
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status)" = 0 || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+# RECORDED RUNS
+# Not part of check. Each writes its figures under build/ for doc/.
+CROSSINGS := ss_hot_vtx036 ss_hot_vtx044 ff_hot_low_vdd ss_res_low_cold ff_res_high_hot
+CROSSING_BENCHES := driver trim step preamp_op sampler kick
+crossings: build
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			$(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner > build/crossings/$$corner.$$bench.log || exit 1; \
+		done; \
+		$(SIGNOFF) sim signoff/crossings.toml offset --corner $$corner --samples 5 > build/crossings/$$corner.offset.log || exit 1; \
 	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	$(PYTHON) doc/crossings_table.py build/crossings > doc/crossings_table.rst
+
+# link at each corner over clock phases 100 ps apart across one bit
+PHASES := 0.8n,0.9n,1.0n,1.1n,1.2n,1.3n,1.4n,1.5n,1.6n,1.7n,1.8n
+phase-window: build
+	mkdir -p build/phase
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim signoff/butterm.toml link --corner $$corner --at clkphase=$(PHASES) > build/phase/$$corner.log || exit 1; \
+		cp build/signoff/butterm.sim.link/spec/values.csv build/phase/$$corner.csv; \
+	done
+	$(PYTHON) doc/phase_window.py build/phase 1.3 > doc/phase_window_table.rst
 
 clean:
 	rm -rf build

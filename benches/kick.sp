@@ -1,6 +1,4 @@
 kick: kick residue of sampler 0 at the clkb edge, and clock-to-output driven from the preamp
-.include $ROOT/cells/rx_clkbuf.spice
-.include $ROOT/cells/rx_top.spice
 .param vin = 20m
 
 * SUPPLIES AND BIAS
@@ -12,11 +10,12 @@ ibias vdd ibias 20u
 * +20 mV at the edges at 1, 5 and 9 ns, and +10 mV in between. The preamp has
 * settled back to +10 mV by the following clkb edge, so sampler 1 decides 1
 * every time and only the decision of sampler 0 differs between cycles.
-* From 12.35 ns the input is +3 or -3 mV, which is 9 to 12 mV at the sampler
+* From 12.35 ns the input is +5 or -5 mV, which is 14 to 21 mV at the sampler
 * inputs across the corners, in the order + - - + + - - +, so that each sampler
-* changes its decision at every one of its edges from 13 ns on.
+* changes its decision at every one of its edges from 13 ns on. The trim stays
+* at mid scale, so the samplers' own offsets are not calibrated out here.
 .param vbase = 10m
-.param vq = 3m
+.param vq = 5m
 vdif dif 0 pwl(0 {vbase}
 + 0.30n {vbase} 0.35n {vin} 1.10n {vin} 1.15n {vbase}
 + 2.30n {vbase} 2.35n {-vin} 3.10n {-vin} 3.15n {vbase}
@@ -54,9 +53,9 @@ vtrim0 trim0 0 0
 vcal cal_short 0 0
 
 xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 cal_short d0 d1 vdd 0 rx_top
-* each output drives a synchroniser input and its wire
-XCl0 d0 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-XCl1 d1 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* each output drives a kit cell's input, the load that the logic tile puts on it
+xl0 d0 0 0 vdd vdd q0 sky130_fd_sc_hd__buf_1
+xl1 d1 0 0 vdd vdd q1 sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 .include $ROOT/benches/line15mm.sp
-.include $ROOT/cells/rx_clkbuf.spice
-.include $ROOT/cells/rx_top.spice
+.include $ROOT/benches/rx_term_wiring.sp
 .include $ROOT/benches/rx_cal_tile.sp
 .include $ROOT/benches/link_top.sp
 

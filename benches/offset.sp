@@ -1,11 +1,9 @@
 offset: input-referred offset of both samplers before and after calibration
-.include $ROOT/cells/rx_clkbuf.spice
-.include $ROOT/cells/rx_top.spice
 .include $ROOT/benches/rx_cal_tile.sp
 .param ui = 1n
-* source swing that gives about 30 mV at the receiver through 103 ohm into the
-* termination at code 16
-.param sw = 0.375
+* A looser tolerance takes 30% off each sample. On 20 extracted samples at
+* ff_hot the worst figure, sample 12 both times, moved from 10.25 to 10.42 mV.
+.option reltol=3e-3
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -13,14 +11,44 @@ vvss vss 0 0
 ibias vdd ibias 20u
 
 * INPUT
-* Each side is driven through the line's 103 ohm. The differential ramps from
-* -30 to +30 mV at the receiver before calibration, and from -10 to +10 mV after
-* it. Each sampler decides every 2 ns, so both ramps resolve 0.4 mV.
-vinp sp 0 pwl(0 {vtx/2 - sw/2} 30n {vtx/2 - sw/2} 330n {vtx/2 + sw/2} 335n {vtx/2 - sw/6} 725n {vtx/2 - sw/6} 825n {vtx/2 + sw/6})
-vinn sn 0 pwl(0 {vtx/2 + sw/2} 30n {vtx/2 + sw/2} 330n {vtx/2 - sw/2} 335n {vtx/2 + sw/6} 725n {vtx/2 + sw/6} 825n {vtx/2 - sw/6})
+* Each side is driven through the line's 103 ohm from VTX/2 plus or minus half
+* of track, the sum of four tracking nodes, one for each search. A source
+* difference of 1 V gives about 63 mV at the receiver pins at code 16.
+bsp sp 0 v = {vtx / 2} + v(track) / 2
+bsn sn 0 v = {vtx / 2} - v(track) / 2
+btrack track 0 v = v(pre0) * v(use_pre0) + v(pre1) * v(use_pre1) + v(post0) * v(use_post0) + v(post1) * v(use_post1)
 XRsp sp rxp sky130_fd_pr__res_generic_po w=2 l=4.3
 XRsn sn rxn sky130_fd_pr__res_generic_po w=2 l=4.3
 
+* THRESHOLD SEARCHES
+* A successive approximation of each sampler's threshold in turn, before and
+* after calibration. After each decision a window current moves the node by
+* 0.25 V (16 mV at the pins), halved at every decision, down when the sampler
+* said 1 and up when it said 0, so eight decisions cover +-31 mV and end within
+* 0.13 mV. Each window opens 0.9 ns after the sampling edge, when the decision
+* has settled at every corner, and closes 0.64 ns before the next edge, over
+* three preamp time constants at ss, 0 C. Every search starts from zero.
+.param first = 0.25
+.param window = 0.46n
+vwin0 win0 0 pulse(0 1 1.9n 20p 20p {window - 20p} 2n)
+vwin1 win1 0 pulse(0 1 2.9n 20p 20p {window - 20p} 2n)
+vsel_pre0 sel_pre0 0 pwl(0 0 21.5n 0 21.51n 1 36.5n 1 36.51n 0)
+vsel_pre1 sel_pre1 0 pwl(0 0 40.5n 0 40.51n 1 55.5n 1 55.51n 0)
+vsel_post0 sel_post0 0 pwl(0 0 439.5n 0 439.51n 1 454.5n 1 454.51n 0)
+vsel_post1 sel_post1 0 pwl(0 0 458.5n 0 458.51n 1 473.5n 1 473.51n 0)
+Cpre0 pre0 0 1p
+Cpre1 pre1 0 1p
+Cpost0 post0 0 1p
+Cpost1 post1 0 1p
+bpre0 0 pre0 i = {1p / window * first} * v(sel_pre0) * v(win0) * (1 - 2 * v(d0) / {vdd}) * pow(2, -floor((time - 21.8n) / 2n))
+bpre1 0 pre1 i = {1p / window * first} * v(sel_pre1) * v(win1) * (1 - 2 * v(d1) / {vdd}) * pow(2, -floor((time - 40.8n) / 2n))
+bpost0 0 post0 i = {1p / window * first} * v(sel_post0) * v(win0) * (1 - 2 * v(d0) / {vdd}) * pow(2, -floor((time - 439.8n) / 2n))
+bpost1 0 post1 i = {1p / window * first} * v(sel_post1) * v(win1) * (1 - 2 * v(d1) / {vdd}) * pow(2, -floor((time - 458.8n) / 2n))
+* each node feeds the input only during its own search
+vuse_pre0 use_pre0 0 pwl(0 1 37n 1 37.01n 0)
+vuse_pre1 use_pre1 0 pwl(0 0 37n 0 37.01n 1 56n 1 56.01n 0)
+vuse_post0 use_post0 0 pwl(0 0 436n 0 436.01n 1 455n 1 455.01n 0)
+vuse_post1 use_post1 0 pwl(0 0 455n 0 455.01n 1)
 * CLOCKS
 vclk clks 0 pulse(0 {vdd} 1n 50p 50p {ui - 50p} {2 * ui})
 vclkb clkbs 0 pulse({vdd} 0 1n 50p 50p {ui - 50p} {2 * ui})
@@ -28,9 +56,10 @@ XRck clks clk sky130_fd_pr__res_generic_po w=1 l=2
 XRckb clkbs clkb sky130_fd_pr__res_generic_po w=1 l=2
 
 * CONTROLS
-* cal_req rises after the first ramp and stays high, as the handshake requires
+* cal_req rises after the first searches and stays high, as the handshake
+* requires; calibration takes about 371 ns
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-vreq cal_req 0 pwl(0 0 340n 0 340.1n {vdd})
+vreq cal_req 0 pwl(0 0 58n 0 58.1n {vdd})
 vterm4 term4 0 {vdd}
 vterm3 term3 0 0
 vterm2 term2 0 0
@@ -45,30 +74,19 @@ set num_threads=1
 save rxp rxn d0 d1 cal_done vdd trim4 trim3 trim2 trim1 trim0
 + xcal.code0_4 xcal.code0_3 xcal.code0_2 xcal.code0_1 xcal.code0_0
 + xcal.code1_4 xcal.code1_3 xcal.code1_2 xcal.code1_1 xcal.code1_0
-tran 20p 830n
+tran 50p 475n
 let half = v(vdd)[0] / 2
 let vin = v(rxp) - v(rxn)
-let t0 = -1
-let t1 = -1
-let t0c = -1
-let t1c = -1
 let tcal = -1
-* each trip is the input half a nanosecond before the output rises, which is
-* after the sampling edge and within 0.1 mV on these ramps
-meas tran t0 when v(d0)=$&half rise=1 from=31n to=330n
-meas tran t1 when v(d1)=$&half rise=1 from=31n to=330n
 meas tran tcal when v(cal_done)=$&half rise=1
-meas tran t0c when v(d0)=$&half rise=1 from=726n to=825n
-meas tran t1c when v(d1)=$&half rise=1 from=726n to=825n
-if t0 gt 0 and t1 gt 0 and t0c gt 0 and t1c gt 0 and tcal gt 0 and tcal lt 720n
-  let s0 = t0 - 0.5n
-  let s1 = t1 - 0.5n
-  let s0c = t0c - 0.5n
-  let s1c = t1c - 0.5n
-  meas tran trip0 find vin at=$&s0
-  meas tran trip1 find vin at=$&s1
-  meas tran trip0c find vin at=$&s0c
-  meas tran trip1c find vin at=$&s1c
+
+* each threshold is the input after the last step of its search, half a
+* nanosecond after the window closed
+if tcal gt 0 and tcal lt 436n
+  meas tran trip0 find vin at=36.9n
+  meas tran trip1 find vin at=55.9n
+  meas tran trip0c find vin at=454.9n
+  meas tran trip1c find vin at=473.9n
   let raw0_mv = 1000 * trip0
   let raw1_mv = 1000 * trip1
   let cal0_mv = 1000 * trip0c

@@ -1,6 +1,4 @@
 preamp_op: preamp headroom, gain and bandwidth with the samplers as load
-.include $ROOT/cells/rx_clkbuf.spice
-.include $ROOT/cells/rx_top.spice
 .param vcm = 0.2
 
 * SUPPLIES AND BIAS
@@ -32,12 +30,23 @@ vclkb clkb 0 0
 
 xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 cal_short d0 d1 vdd 0 rx_top
 
+* REPLICAS
+* An extracted netlist renumbers its devices, so the tail's saturation voltage
+* and the pair's threshold are read from copies of the two devices held at the
+* node voltages of the receiver. They draw no current from it.
+brs rtail 0 v = v(xrx.xpre.tail)
+brg rgate 0 v = v(xrx.xpre.gp)
+brd rdrain 0 v = v(xrx.outn)
+brb rbias 0 v = v(xrx.pbias)
+XMrt rtail rbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.86 pd=73.3 ps=78.3
+XMrp rdrain rgate rtail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=16 ad=17.4 as=18.5 pd=139 ps=147
+
 .control
 set num_threads=1
 op
 let tail_sd = v(vdd) - v(xrx.xpre.tail)
-let tail_sat = abs(@m.xrx.xpre.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
-let vtp = abs(@m.xrx.xpre.xmp.msky130_fd_pr__pfet_01v8_lvt[vth])
+let tail_sat = abs(@m.xmrt.msky130_fd_pr__pfet_01v8[vdsat])
+let vtp = abs(@m.xmrp.msky130_fd_pr__pfet_01v8_lvt[vth])
 let pair_worst = max(v(xrx.outp), v(xrx.outn))
 let tail_margin_mv = 1000 * (tail_sd - tail_sat)
 let pair_margin_mv = 1000 * (v(xrx.xpre.gp) + vtp - pair_worst)

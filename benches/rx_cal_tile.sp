@@ -1,12 +1,18 @@
 .subckt rx_cal_tile clk rst_n cal_req d0 d1 trim4 trim3 trim2 trim1 trim0 cal_short cal_done vdd vss
 
+* INPUT BUFFERS
+* d0 and d1 drive a kit cell's input, as they drive the logic's first flop on
+* the chip, so that each sampler sees a real gate load and no bridge input
+xind0 d0 vss vss vdd vdd bd0 sky130_fd_sc_hd__buf_1
+xind1 d1 vss vss vdd vdd bd1 sky130_fd_sc_hd__buf_1
+
 * INPUT BRIDGES
 * One threshold at vdd/2. With a band between in_low and in_high the bridge
 * sends X whenever a time point falls inside it, and Verilog takes 0 to X to 1
 * as two rising edges, so a clk edge can count twice and X can reach the
 * synchronisers. Every bridge and the logic get 50 to 100 ps in place of the
 * 1 ns defaults.
-ain [clk rst_n cal_req d0 d1] [dclk drst_n dreq dd0 dd1] tile_in
+ain [clk rst_n cal_req bd0 bd1] [dclk drst_n dreq dd0 dd1] tile_in
 .model tile_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 
 * LOGIC

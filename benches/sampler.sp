@@ -1,5 +1,4 @@
 sampler: clock-to-output of both samplers at 10 mV, sign alternating each cycle
-.include $ROOT/cells/rx_clkbuf.spice
 .param vcm = 0.44
 .param vin = 10m
 
@@ -27,9 +26,9 @@ xck0 clk clkn0 vdd 0 rx_clkbuf
 xck1 clkb clkn1 vdd 0 rx_clkbuf
 xs0 inp inn clkn0 d0 vdd 0 rx_sampler
 xs1 inp inn clkn1 d1 vdd 0 rx_sampler
-* load of each output: a logic input and its wire, about 5 fF
-XCl0 d0 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-XCl1 d1 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* each output drives a kit cell's input, the load that the logic tile puts on it
+xl0 d0 0 0 vdd vdd q0 sky130_fd_sc_hd__buf_1
+xl1 d1 0 0 vdd vdd q1 sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1

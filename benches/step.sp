@@ -1,5 +1,6 @@
 step: received step flatness with the termination code chosen from the measured driver
 .include $ROOT/benches/line15mm.sp
+.include $ROOT/benches/rx_term_wiring.sp
 
 * SUPPLIES AND BIAS
 vvdd vdd 0 {vdd}
@@ -16,8 +17,9 @@ XRdinn dinn_src dinn sky130_fd_pr__res_generic_po w=1 l=2
 
 * DRIVER AND LINE
 xdrv dinp dinn txp txn vdd vtx 0 tx_driver
-xlinep txp rxp 0 line15mm
-xlinen txn rxn 0 line15mm
+xlinep txp rxp_pin 0 line15mm
+xlinen txn rxn_pin 0 line15mm
+xwire rxp_pin rxn_pin rxp rxn rx_term_wiring
 
 * RECEIVER INPUT
 vterm4 term4 0 0
@@ -38,7 +40,7 @@ XCwn outn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
 set num_threads=1
-save vdd vtx txp txn rxp rxn
+save vdd vtx txp txn rxp rxn rxp_pin rxn_pin
 
 * TERMINATION TRIM
 * the datasheet's procedure: measure the driver, solve the flat-response
@@ -55,7 +57,7 @@ let loss = 0.1773
 * line current, which the line's own series resistance measures.
 op
 let supply = v(vdd)
-let current = (v(txn) - v(rxn) + v(rxp) - v(txp)) / (2 * rline)
+let current = (v(txn) - v(rxn_pin) + v(rxp_pin) - v(txp)) / (2 * rline)
 let source = (v(vtx) - v(txn) + v(txp)) / (2 * current)
 set high = "$&supply"
 set rsvalue = "$&source"
@@ -83,8 +85,8 @@ while code lt 32
   alter vterm1 dc = $&level1
   alter vterm0 dc = $&level0
   op
-  let current = (v(txn) - v(rxn) + v(rxp) - v(txp)) / (2 * rline)
-  let side = (v(rxn) - v(rxp)) / (2 * current)
+  let current = (v(txn) - v(rxn_pin) + v(rxp_pin) - v(txp)) / (2 * rline)
+  let side = (v(rxn_pin) - v(rxp_pin)) / (2 * current)
   set value = "$&side"
   destroy $curplot
   setplot const

@@ -1,12 +1,13 @@
-trim: termination per side at every code, switches included
+trim: termination per side at every code, switches and pin wiring included
+.include $ROOT/benches/rx_term_wiring.sp
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
 
 * INPUT
 * 10 mV differential about the receiver's VTX/2 common mode
-vinp rxp 0 {vtx / 2 + 5m}
-vinn rxn 0 {vtx / 2 - 5m}
+vinp rxp_pin 0 {vtx / 2 + 5m}
+vinn rxn_pin 0 {vtx / 2 - 5m}
 
 * TERM BITS
 vterm4 term4 0 0
@@ -15,6 +16,8 @@ vterm2 term2 0 0
 vterm1 term1 0 0
 vterm0 term0 0 0
 
+* the drawn wiring from the pins to the array, which extraction leaves out
+xwire rxp_pin rxn_pin rxp rxn rx_term_wiring
 xterm rxp rxn ctap term4 term3 term2 term1 term0 0 rx_term
 
 .control

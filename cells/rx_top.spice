@@ -16,15 +16,9 @@ xs1 outp outn clkn1 d1 vdd vss rx_sampler
 
 * BIAS MIRROR
 * ibias (20 uA) into an NMOS diode, mirrored 1:1 into the PMOS diode that sets
-* pbias for the preamp tail (12 units) and the DAC
+* pbias for the preamp tail (16 units) and the DAC
 XMbn ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbm pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRE ESTIMATES
-* about 100 um of metal 2 on each preamp output and sampler clock, 8 fF each
-XCwp outp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCwn outn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCw0 clkn0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCw1 clkn1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends rx_top

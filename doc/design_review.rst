@@ -1,11 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan
-and the specification followed. Each finding is a case that fails the plan as
-first written. The fix is in the design, and the last column names the bench
-or run that covers it, with its present result (schematic runs at tt unless a
-corner is named).
+The plan was reviewed before any design work (DR1 to DR9), and a second
+review of the plan and the specification followed (R1 to R5). A third review
+of the plan (DR10 to DR14) and a review of the first cut, which worked on
+schematics at all three corners (F1 to F7), came before the receiver was
+closed over mismatch and drawn. Each finding is a case that fails the design
+as it then stood. The fix is in the design, and the last column names the
+bench or run that covers it, with its present result. Results of DR1 to R5
+are schematic runs at tt unless a corner is named. Results of DR10 to F7 come
+from the full run named in the README, on the extracted receiver, unless
+they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +131,126 @@ corner is named).
        rejects a shorter record.
      - tests/test_link_post.py has a short record that must fail. ``link``
        checks about 390 bits at 1 Gb/s.
+   * - DR10
+     - A drawn parent listed beside its leaves could give the benches of a
+       leaf alone its schematic, which has lost its wire estimates.
+     - high
+     - rx_top and every leaf are listed with their layouts in both
+       configurations. The wire estimates left the schematics of rx_term and
+       rx_top once drawn.
+     - cells.spice in the run folders names an extracted netlist for every
+       receiver cell: rx_top in preamp_op, kick, offset and link; rx_term in
+       trim; rx_term, rx_preamp and rx_sampler in step; rx_sampler and
+       rx_clkbuf in sampler.
+   * - DR11
+     - Extraction is capacitance only, so wiring between the receiver pins and
+       the termination legs would lower the drawn array unseen.
+     - high
+     - layout/rx_term.py solves the drawn met3 to met5 wiring and via stacks as
+       a resistor grid and writes it as kit met4 resistors into
+       benches/rx_term_wiring.sp, which trim, step and link put at the pins.
+     - 11.9 and 10.9 mohm per side with every leg on. ``trim`` on the
+       extracted array with that wiring: 5.958 ohm at code 31 (ss_cold) and
+       11.101 ohm at code 0 (ff_hot).
+   * - DR12
+     - The reset kick of one sampler lands on the other sampler's integration
+       through the shared preamp outputs.
+     - high
+     - rx_clkbuf gives each sampler an evaluation window of fixed length after
+       its rising clock edge, so each sampler resets long before the other
+       starts. The project's row kick_residue bounds what is left at the
+       other sampler's edge, and sampler_clk_q_from_preamp drives one
+       clock-to-output case from the real preamp.
+     - ``kick`` on the extracted rx_top: 0.11, 3.12 and 0.53 mV residue,
+       and 314 to 576 ps clock-to-output, at tt, ss_cold and ff_hot.
+   * - DR13
+     - A gain window of 4 to 6 can't hold at three corners with a tail fixed
+       by ibias.
+     - medium
+     - No upper bound. The gain of 4 at ff_hot proved out of reach for one
+       stage (design failure notes, "Preamp gain of 4 not reached at
+       ff_hot"), so the offset budget leans on the sampler.
+     - ``preamp_op`` on the extracted rx_top: gain 3.54, 3.98 and 2.79, and
+       bandwidth 0.95, 0.80 and 1.08 GHz at tt, ss_cold and ff_hot. The gain
+       of 4 and the project's row preamp_bandwidth are listed in
+       signoff/pending.
+   * - DR14
+     - The offset bench and the link runs would take the whole of CI past
+       30 minutes.
+     - medium
+     - One discarded step after a trim change in rx_cal. The offset deck finds
+       each threshold by a successive approximation of eight decisions in
+       place of two slow ramps, which shortens a sample from 830 to 475 ns.
+       The KLU solver, a looser tolerance in the offset deck, termination
+       switches of one finger a unit, and link records that end about 270
+       (1 Gb/s) and 290 (2 Gb/s) checked bits after calibration.
+     - The README's timing table from the last full run. On two extracted
+       samples at ff_hot (``signoff sim`` of both decks) the eight thresholds
+       of the search and of the ramps differed by 0.02 to 1.17 mV, the search
+       reading higher in every sampler 1 case by 0.91 to 1.17 mV.
+   * - F1
+     - Offset at ff_hot failed in the first cut: 7.59 mV after calibration in
+       sample 3, because the preamp gain falls to 2.7 there and divides the
+       samplers' offset difference by less.
+     - high
+     - Evaluation-window clock buffer, wider cross-coupled devices, a longer
+       input pair and a re-centred preamp (design failure notes, "Calibrated
+       offset above 5 mV at ff_hot"). The trim range stays wider than the
+       largest raw offset at every corner, since no calibration code reaches
+       either end of the array.
+     - ``offset``, 20 samples at each corner: worst 4.33, 2.36 and 10.25 mV at tt, ss_cold and ff_hot. At tt and ss_cold the searches stay within codes 8 to 20. At ff_hot 7 of 20 samples exceed 5 mV, and in sample 12 the d0 search ended at code 0, so the trim range did not cover that sampler's -15.3 mV: the drawn samplers' own offset is about twice that at tt there. The row stays in
+       signoff/pending at ff_hot after three recorded attempts.
+   * - F2
+     - The samplers kicked the shared preamp outputs by about 100 mV at each
+       clock edge, and the decision-dependent part had not died out when the
+       other sampler decided, so decisions at ss_cold took up to 689 ps.
+     - high
+     - rx_clkbuf gives each sampler a fixed evaluation window, so its reset
+       kick lands and decays long before the other sampler's edge (DR12).
+     - ``kick`` on the extracted rx_top: 0.11, 3.12 and 0.53 mV residue, and 314 to 576 ps from the preamp, at tt, ss_cold and ff_hot. ``link`` prints the
+       spread of clock-to-output over every decision after calibration:
+       433 to 563 ps at ss_cold (308 to 372 ps at tt, 247 to 355 ps at ff_hot).
+   * - F3
+     - The link deck took its termination code from a table keyed on VDD,
+       which goes stale once the layout or VTX moves the termination.
+     - medium
+     - benches/link_trimmed.sh runs the step deck's trim procedure on the same
+       netlist, corner and VTX, then the link deck with the code it found.
+     - ``link`` prints trim_code at every run: codes 9, 14 and 7 at tt, ss_cold and ff_hot, with 0 errors at each.
+   * - F4
+     - d0 and d1 drove only the co-simulation bridges, and swung 0.2 V beyond
+       the rails at each transition.
+     - medium
+     - A kit buffer (sky130_fd_sc_hd__buf_1, from the kit's layout) loads each
+       sampler output in the link, offset, kick, noise and sampler decks, in
+       place of the bridge or the capacitor.
+     - ``link`` prints how far d0 and d1 go beyond the rails after
+       calibration: 91, 113 and 66 mV at tt, ss_cold and ff_hot at VTX 0.36 V. What remains is the sampler buffer's own overshoot, coupled through its gate-drain capacitance into the kit buffer's input, well under a junction's forward voltage.
+   * - F5
+     - Nothing bounded the error rate, since a noiseless transient says
+       nothing about noise.
+     - medium
+     - benches/noise.sp, run inside every link run on the same netlist and
+       code: a .noise of the preamp with the samplers as load, integrated to
+       100 GHz over the gain from the receiver pins, and the sampler's
+       input-referred noise from the gm of its input pair and the measured
+       integration time. The kit's res_high_po_1p41 makes its full thermal
+       noise in ngspice 45 (6.42 uV in 1 MHz for 2.49 kohm, against 6.42 uV
+       from 4kTR), so the loads are counted. Both figures are estimates.
+     - ``link`` at VTX 0.36 V: 224, 191 and 308 uV rms input-referred at tt, ss_cold and ff_hot, of which the preamp gives 204, 178 and 269 uV, so half the eye is 124, 142 and 89 times the noise. Both are estimates, and thermal noise does not limit the error rate at those ratios.
+   * - F6
+     - The termination's margins were thin (5.948 ohm at code 31, 11.089 ohm
+       at code 0) and the drawn wiring's resistance was not simulated.
+     - medium
+     - As DR11: the layout script solves the wiring from rxp and rxn to every
+       leg and writes it as kit metal resistors at the receiver pins of the
+       trim, step and link benches.
+     - ``trim`` on the extracted array with the drawn wiring (11.9 and 10.9 mohm per side with every leg on): 5.96 ohm at code 31 at ss_cold and 11.10 ohm at code 0 at ff_hot, inside 6 and 11 ohm.
+   * - F7
+     - The preamp loads were res_high_po at w=1 um, a width that the kit does
+       not characterise.
+     - medium
+     - sky130_fd_pr__res_high_po_1p41 at l=9.6 um, which matches the first
+       load within 0.3% at tt, ss and ff, drawn between dummies of the
+       characterised 0.35 um width.
+     - ``preamp_op`` on the extracted rx_top: gain 3.54, 3.98 and 2.79, output common mode 378, 397 and 344 mV, pair margin 421, 507 and 272 mV at tt, ss_cold and ff_hot.

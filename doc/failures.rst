@@ -111,3 +111,191 @@ Link misses at 2 Gb/s after the reset change
   sampler is not fully reset before its next evaluation.
 - Status: 2 Gb/s is a stretch row. It is listed in signoff/pending and left
   open, since the 1 Gb/s rows and the offset row need the held-back reset.
+
+Sampler hysteresis from the other sampler's reset
+-------------------------------------------------
+
+- Seen: a slow ramp into the two samplers alone (3.5 kohm sources, schematic)
+  tripped at +7.2 mV ramping up and -6.9 mV ramping down at ff_hot, +-3.7 mV
+  at tt and +-0.5 mV at ss_cold. With one sampler removed both directions
+  tripped within 0.2 mV. In the offset bench the two samplers' raw offsets
+  were correlated, and the calibrated residual carried part of the band.
+- Cause: the clock buffer held each sampler's reset back until the other
+  sampler had started to evaluate. For a small input the other sampler was
+  still regenerating when the reset kick arrived, and the kick's sign follows
+  the last decision. At ff_hot the two slow inverters were shortest.
+- Fix: rx_clkbuf became nand(clk, lateb), an evaluation window of fixed length
+  from the rising clock edge. Each sampler resets long before the other one
+  starts, so its reset kick has decayed by then. The same ramp then tripped
+  within 0.45 mV in both directions at every corner.
+
+Sampler too slow once drawn
+---------------------------
+
+- Seen: the first drawn sampler with the wider latch gave 493, 833 and 377 ps
+  clock-to-output at tt, ss_cold and ff_hot (``sampler`` on the extracted
+  cells) against 392, 639 and 293 ps on the schematic, over the 700 ps limit
+  at ss_cold. Removing all sampler wiring from the extracted netlist gave
+  636 ps.
+- Cause: at ss_cold x and y sit near 1.1 V, so the standard-Vt cross-coupled
+  PMOS had under 0.1 V of gate drive, and the wiring on outa, outb and the SR
+  latch nets slowed a regeneration that was already starved.
+- Fix: LVT cross-coupled PMOS (l=0.35) and LVT NMOS on the path to q. The
+  extracted netlist with only those devices changed gave 668 ps at ss_cold,
+  and the schematic 355, 528 and 283 ps. The delay chain of rx_clkbuf was
+  shortened to match the faster decisions.
+
+First drawn sampler had a systematic offset
+-------------------------------------------
+
+- Seen: the first drawn rx_sampler never changed its decision for a 10 mV
+  input at ss_cold (``sampler`` on the extracted cells).
+- Cause: outa and outb crossed on two met2 tracks of different height, and x
+  and y likewise, so the two sides of the latch carried different wiring
+  capacitance (5 to 15 mV of offset in simulation).
+- Fix: the sampler is drawn as one half mirrored about its axis, and every
+  crossing swaps the two nets on the axis. Twin nets now differ by less than
+  0.4% in extracted capacitance.
+
+Preamp gain of 4 not reached at ff_hot
+--------------------------------------
+
+- Seen: the plan asks for a preamp gain of at least 4 at every corner with a
+  bandwidth of at least 1 GHz. The first cut gave 3.6, 4.1 and 2.7 at tt,
+  ss_cold and ff_hot (``preamp_op``, schematic).
+- Cause: the gain is (gm/Id) * Vcm / (1 + gds * R), with Vcm the output
+  common mode. At ff_hot the LVT pair's threshold is 0.42 V, so with the
+  input at 0.18 V and the outputs near 0.41 V its drain sits only 0.14 V above
+  saturation. gm/Id is 9.4 there and gds * R about 0.3, which bounds the gain
+  near 3.3 for any output common mode that keeps the pair saturated. Raising
+  the load raises the gain at ff_hot but takes the bandwidth at ss_cold under
+  1 GHz first, because the load resistor is high there.
+- Attempts (schematic sweeps of ``preamp_op``, samplers as load):
+
+  1. One LVT stage, pair 80 to 160 um, l 0.35 to 0.8, tail 10 to 24 units,
+     loads 5 to 12 um long: the best ff_hot gain with at least 1 GHz at
+     ss_cold was 3.0.
+  2. A standard-Vt pair, with its well at VDD and at its source: 3.9 to 4.4 at
+     ff_hot, but the tail is in triode at ss_cold (-38 and +25 mV against the
+     150 mV headroom row).
+  3. Two cascaded stages: the corner spread multiplies (ss_cold over ff_hot
+     about 1.9), and ff_hot reached 2.1 to 3.4 with the bandwidth under 1 GHz.
+
+- Kept: a 120 um pair at l=0.5, a 320 uA tail and 2.4 kohm loads, which gives
+  3.70, 4.15 and 2.87 on the schematic. The offset budget is met instead by a
+  sampler with less offset (next entry). The gain of 4 is listed in
+  signoff/pending.
+
+Calibrated offset above 5 mV at ff_hot
+--------------------------------------
+
+- Seen: ``offset`` at ff_hot, 20 samples (schematic), gave a worst sampler
+  residual above the 5 mV limit in every design that also met the sampler's
+  clock-to-output once drawn.
+- Cause: one trim serves both samplers, so after calibration each sampler
+  keeps half the difference of the two samplers' input-referred offsets, plus
+  the rounding. At ff_hot the preamp gain is lowest (2.9, previous entries)
+  and the StrongARM's cross-coupled devices turn on earliest, so the latch's
+  own mismatch is divided by the least integration gain. A faster latch for
+  ss_cold is a latch with more offset at ff_hot.
+- Attempts:
+
+  1. First cut (preamp gain 2.69, 8 um input pair at l=0.35, 4 um and 2 um
+     cross-coupled devices, reset held back): 7.59 mV in sample 3, with the
+     hysteresis of an earlier entry adding to it.
+  2. Evaluation-window clock buffer, cross-coupled devices twice as wide,
+     12 um input pair at l=0.45, preamp re-centred to a gain of 2.87:
+     5.22 mV in sample 1, 3.11 mV at tt. Drawn, this sampler took 833 ps at
+     ss_cold against the 700 ps limit (entry "Sampler too slow once drawn").
+  3. LVT cross-coupled PMOS and LVT NMOS on the path to q, which the drawn
+     sampler needs at ss_cold: 7.80 mV in sample 3 at ff_hot, 4.93 mV at tt
+     and 2.52 mV at ss_cold. A 16 um pair with an 8 um tail gave 7.78 mV at
+     ff_hot and was no faster once the window was set.
+
+- Status: the third design is kept, because it meets the sampler's
+  clock-to-output on the drawn cells. Drawn and extracted, it gives 4.33,
+  2.36 and 10.25 mV worst at tt, ss_cold and ff_hot (full run, 20 samples a
+  corner). From the difference of the two samplers' raw thresholds, the
+  samplers' own offset is 2.3 mV (one sigma, input-referred) at tt and 5.6 mV
+  at ff_hot, so the drawn samplers lose more at ff_hot than the preamp gain
+  explains. In the worst sample the d0 search ended at code 0, so the trim
+  range no longer covers every sampler at ff_hot. Narrow reset devices, run
+  the same way, gave 9.78 mV, so the reset width is not the cause.
+  offset_calibrated stays in signoff/pending. Closing it needs more preamp
+  gain at ff_hot than one stage gives (entry "Preamp gain of 4 not reached at
+  ff_hot") or a trim for each sampler, which the stretch row asks for too.
+
+Characterised preamp loads broke the resistor rules
+---------------------------------------------------
+
+- Seen: with the loads changed to the kit's 1.41 um res_high_po_1p41 at the
+  old 0.4 um spacing, Magic reported poly.9 (resistor poly to poly under
+  0.48 um) and rpm.3 (marker to unrelated poly under 0.4 um) in rx_preamp.
+- Cause: the wider loads no longer fitted the right edge of the cell, and the
+  kit widens a marker under 1.27 um to that width, so a narrow dummy's marker
+  reaches further than its poly.
+- Fix: 0.48 um between loads, dummies of the characterised 0.35 um width, and
+  the first dummy moved so that its widened marker clears the pair's poly by
+  0.4 um. The loads start lower and end above the axis, since 9.6 um no longer
+  fits under it.
+
+Offset bench too slow once extracted
+------------------------------------
+
+- Seen: one sample of ``offset`` on the first extracted rx_top took 15.5 min
+  with the default solver. With KLU and the termination switches redrawn as
+  three 20 um fingers a unit, it still took 3.7 min, so the 60 samples of the
+  three corners alone would take about 28 minutes on 8 cores.
+- Cause: the first drawn termination had 372 switch fingers of 5 um, in a
+  receiver of 626 transistors against about 100 devices in the schematics,
+  and the deck spent 600 of its 830 ns on two input ramps slow enough for
+  0.4 mV steps.
+- Fix: KLU for every deck but the noise deck, termination switches drawn as
+  one 60 um finger a unit (31 fingers, 285 transistors in all), and a
+  successive approximation of each threshold in eight decisions in place of
+  the ramps, which ends a sample at 475 ns. With three 20 um fingers a unit, a
+  sample took 2.2 min at ff_hot.
+
+Preamp bandwidth under 1 GHz once extracted
+-------------------------------------------
+
+- Seen: ``preamp_op`` on the extracted rx_top gave 0.95, 0.80 and 1.08 GHz at
+  tt, ss_cold and ff_hot (input at 0.22 V), against 1.10 GHz at ss_cold on the
+  schematic, with gains of 3.54, 3.98 and 2.79.
+- Cause: the bandwidth is 1 / (2 pi R C) at each output. The load is highest
+  at ss, 0 C (2.8 kohm), and the drawn outputs add about 18 fF of wiring to
+  the pair's drains, both samplers' gates and the DAC outputs. With the gain
+  already under 4, the gain-bandwidth product gm / (2 pi C) leaves no room to
+  trade one for the other at a fixed tail current.
+- Attempts (extracted rx_top, ``preamp_op`` at ss_cold and ff_hot, input at
+  0.18 V):
+
+  1. Loads 13% lower (l=8.3 um): 0.90 GHz at ss_cold, gain 3.60 there and 2.51
+     at ff_hot.
+  2. Sampler input pair at l=0.35 um in place of 0.45 um: 0.86 GHz at ss_cold,
+     gain unchanged, at the cost of the longer integration that divides the
+     latch's own mismatch (entry "Calibrated offset above 5 mV at ff_hot").
+  3. Both: 0.94 GHz at ss_cold, gains 3.60 and 2.51.
+
+- Status: the design is kept as drawn, since every attempt lowers the gain at
+  ff_hot, where the offset row already misses, and none reached 1 GHz. The
+  link meets its error and eye rows at every corner with this bandwidth.
+  Reaching both the gain and the bandwidth needs more gm for the same
+  capacitance, a wider pair at a higher tail current with lower loads, which
+  doubles the preamp's layout. preamp_bandwidth stays in signoff/pending with
+  0.80 GHz at ss_cold.
+
+Samplers stopped deciding at ss, 1.62 V, 100 C
+----------------------------------------------
+
+- Seen: ``sampler`` at the crossing ss, 1.62 V, 100 C (signoff/crossings.toml)
+  found no output change: d0 held 0 and d1 held 1 for the whole run, while
+  the same cells met 700 ps at ss_cold.
+- Cause: the StrongARM's reset devices (0.84 um) took about 500 ps to pull
+  outa and outb low at that crossing, so each sampler's reset kick was still
+  on the shared inputs when the other sampler's window opened. The 3.5 kohm
+  sources of the bench held about 20 mV of it at the next edge, more than the
+  10 mV input, and of the sign that kept the last decision.
+- Fix: reset devices twice as wide (1.68 um). The sampler then gave 625 ps at
+  the crossing, 631 ps at ss_cold and 338 ps at ff_hot on the extracted cells,
+  and the crossing is kept as the project's row sampler_clk_q_slow_hot.

@@ -20,7 +20,8 @@ def run(path, *options, vdd="1.8", environment=None):
 def figures(result):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["errors", "eye_mv", "bits"]
+    assert [line.split(" = ")[0] for line in lines] == ["errors", "eye_mv", "bits", "clk_q_min_ps",
+                                                        "clk_q_max_ps", "rail_excursion_mv"]
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
@@ -52,6 +53,14 @@ def test_eye_any_latency(record, latency):
     result = figures(run(record(latency=latency, clock_to_q=0.7e-9), "--rate-gbps", "1"))
     assert result["errors"] == 0
     assert result["eye_mv"] == pytest.approx(44.0, abs=0.05)
+
+
+@pytest.mark.parametrize("clock_to_q", [0.3e-9, 0.65e-9])
+def test_clock_to_output(record, clock_to_q):
+    result = figures(run(record(clock_to_q=clock_to_q), "--rate-gbps", "1"))
+    assert result["clk_q_min_ps"] == pytest.approx(clock_to_q * 1e12, abs=1)
+    assert result["clk_q_max_ps"] == pytest.approx(clock_to_q * 1e12, abs=1)
+    assert result["rail_excursion_mv"] == 0
 
 
 def test_supply_from_environment(record):

@@ -47,6 +47,25 @@ def decisions(waves, rate_gbps, vdd, calibrated):
     return interleave(first, second), interleave(edges, edges + period / 2)
 
 
+def clock_to_output(waves, vdd, calibrated):
+    """Shortest and longest delay from a sampling edge to the change of its output."""
+    time = waves["time"]
+    sampling = {"d0": rising_crossings(time, waves["clk"], vdd / 2),
+                "d1": falling_crossings(time, waves["clk"], vdd / 2)}
+    delays = []
+    for name, edges in sampling.items():
+        values = waves[name]
+        changes = np.sort(np.concatenate((rising_crossings(time, values, vdd / 2),
+                                          falling_crossings(time, values, vdd / 2))))
+        changes = changes[changes > calibrated]
+        index = np.searchsorted(edges, changes) - 1
+        delays.append(changes[index >= 0] - edges[index[index >= 0]])
+    delays = np.concatenate(delays)
+    if len(delays) == 0:
+        raise MeasurementError("no sampler output changes after calibration")
+    return float(delays.min()), float(delays.max())
+
+
 def measure(waves, rate_gbps, vdd, lead_in=16, min_bits=254, first_edge=0.5e-9):
     """Error count and vertical eye of a link record, as figures to print."""
     pattern = prbs7()
@@ -73,7 +92,16 @@ def measure(waves, rate_gbps, vdd, lead_in=16, min_bits=254, first_edge=0.5e-9):
     shift = pattern_shift(folded, pattern)
     height, _ = eye_height(folded, shifted_pattern(pattern, len(folded), shift))
 
-    return {"errors": errors, "eye_mv": height * 1e3, "bits": len(stream)}
+    # SAMPLER OUTPUTS
+    # how far d0 and d1 swing beyond the rails, which a logic input must not see
+    fastest, slowest = clock_to_output(waves, vdd, calibrated)
+    after = waves["time"] > calibrated
+    outputs = np.concatenate((waves["d0"][after], waves["d1"][after]))
+    excursion = max(outputs.max() - vdd, -outputs.min(), 0.0)
+
+    return {"errors": errors, "eye_mv": height * 1e3, "bits": len(stream),
+            "clk_q_min_ps": fastest * 1e12, "clk_q_max_ps": slowest * 1e12,
+            "rail_excursion_mv": excursion * 1e3}
 
 
 def parse_args(argv):
@@ -111,6 +139,9 @@ def main(argv=None):
     print(f"errors = {figures['errors']}")
     print(f"eye_mv = {figures['eye_mv']:.3f}")
     print(f"bits = {figures['bits']}")
+    print(f"clk_q_min_ps = {figures['clk_q_min_ps']:.1f}")
+    print(f"clk_q_max_ps = {figures['clk_q_max_ps']:.1f}")
+    print(f"rail_excursion_mv = {figures['rail_excursion_mv']:.2f}")
     return 0
 
 
