@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/receiver.toml signoff/butterm.toml
 GENERATED := benches/line15mm.sp benches/prbs7_1g.sp benches/prbs7_2g.sp benches/rx_term_wiring.sp
 
-.PHONY: all build generated layout layout-png link test check crossings phase-window clean
+.PHONY: all build generated layout layout-png proofs link test check crossings phase-window clean
 
 all: build
 
@@ -19,6 +19,12 @@ build: rx_cal generated layout
 # GDS of every receiver cell, and the termination's pin wiring for the benches
 layout:
 	$(LAYOUT_PYTHON) layout/receiver.py build/layout
+
+# one-device cells that prove each device kind of layout/devices.py, checked
+# in DRC, LVS and extraction only, since they have no rows of their own
+proofs:
+	$(LAYOUT_PYTHON) layout/proofs.py build/proofs
+	$(SIGNOFF) run signoff/devices.toml --only drc,lvs,pex
 
 # pictures of the drawn receiver for the documents, whole and its active corner
 layout-png: layout

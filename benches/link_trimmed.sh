@@ -25,7 +25,6 @@ write_deck() {
     head -n 1 "$source"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     [ -n "$code" ] && echo ".param term_code = $code"
     if [ -n "$phase" ]; then
       tail -n +2 "$source" | sed "s/^\.param clkphase = .*/.param clkphase = $phase/"

@@ -40,6 +40,11 @@ Cpre0 pre0 0 1p
 Cpre1 pre1 0 1p
 Cpost0 post0 0 1p
 Cpost1 post1 0 1p
+* a DC path for the operating point; 1 ms against a 475 ns run
+Rpre0 pre0 0 1g
+Rpre1 pre1 0 1g
+Rpost0 post0 0 1g
+Rpost1 post1 0 1g
 bpre0 0 pre0 i = {1p / window * first} * v(sel_pre0) * v(win0) * (1 - 2 * v(d0) / {vdd}) * pow(2, -floor((time - 21.8n) / 2n))
 bpre1 0 pre1 i = {1p / window * first} * v(sel_pre1) * v(win1) * (1 - 2 * v(d1) / {vdd}) * pow(2, -floor((time - 40.8n) / 2n))
 bpost0 0 post0 i = {1p / window * first} * v(sel_post0) * v(win0) * (1 - 2 * v(d0) / {vdd}) * pow(2, -floor((time - 439.8n) / 2n))

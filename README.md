@@ -26,7 +26,7 @@ NAND SR latch behind two inverters.
 
 ## Results
 
-The figures below come from the full `signoff run` of `make check` (a local full run of 2026-12-23, with the offset deck at the default tolerance and link records 40 and 120 ns longer than now).
+The figures below come from the full `signoff run` of `make check` (the CI run of 2026-12-23 on a clean clone with an empty HOME, before the offset deck's operating-point resistors and the extracted kit buffers in the link decks).
 The receiver is drawn and extracted: every receiver block runs as Magic
 extracted it (capacitance only), with the termination's pin wiring from the
 layout script. The driver is a schematic with wire estimates, so the link
@@ -37,7 +37,7 @@ is the bench's passive line model.
 |---|---|---|---|---|---|---|
 | Bit errors, PRBS7 at 1 Gb/s, about 270 bits checked (link) | 0 | 0 | 0 | 0 | schematic driver, extracted receiver | met |
 | Eye at the receiver input, VTX 0.36 V (link) | at least 40 mV | 55.4 | 54.4 | 54.8 | schematic driver, extracted receiver | met |
-| Total power, 1 Gb/s PRBS7 (link) | at most 12 mW | 6.73 | | | schematic driver, extracted receiver | met |
+| Total power, 1 Gb/s PRBS7 (link) | at most 12 mW | 6.69 | | | schematic driver, extracted receiver | met |
 | Ladder first arrival, 50 ps edge (ladder) | 0.076 to 0.084 | 0.0815 | | | line model | met |
 | Ladder settled level (ladder) | 0.076 to 0.084 | 0.0802 | | | line model | met |
 | Driver output resistance per side (driver) | at most 2 ohm | 1.28 | 1.44 | 1.62 | schematic | met |
@@ -47,11 +47,11 @@ is the bench's passive line model.
 | Termination at code 31 (trim) | at most 6 ohm | 5.27 | 5.96 | 4.93 | extracted | met |
 | Largest trim step within 6 to 11 ohm (trim) | at most 4% | 3.62 | 3.26 | 3.88 | extracted | met |
 | Smallest trim step (trim) | at least 0% | 1.83 | 1.83 | 1.82 | extracted | met |
-| Offset after calibration, worst of 20 samples (offset) | at most 5 mV | 4.33 | 2.36 | 10.25 | extracted | missed at ff_hot |
-| Offset before calibration, worst of 20 samples (offset) | reported | 6.8 | 5.1 | 15.3 | extracted | |
+| Offset after calibration, worst of 20 samples (offset) | at most 5 mV | 4.32 | 2.59 | 10.42 | extracted | missed at ff_hot |
+| Offset before calibration, worst of 20 samples (offset) | reported | 7.1 | 5.1 | 15.3 | extracted | |
 | Sampler clock-to-output at 10 mV (sampler) | at most 700 ps | 426 | 631 | 338 | extracted | met |
-| Stretch: bit errors at 2 Gb/s (link2g) | 0 | 0 | 101 | 0 | schematic driver, extracted receiver | missed at ss_cold |
-| Stretch: offset after calibration | at most 2 mV | 4.33 | 2.36 | 10.25 | extracted | missed |
+| Stretch: bit errors at 2 Gb/s (link2g) | 0 | 0 | 55 | 0 | schematic driver, extracted receiver | missed at ss_cold |
+| Stretch: offset after calibration | at most 2 mV | 4.32 | 2.59 | 10.42 | extracted | missed |
 | Preamp tail headroom, input at 0.18 and 0.22 V (preamp_op) | at least 150 mV | 560 | 309 | 855 | extracted | met |
 | Preamp pair headroom, input at 0.18 and 0.22 V (preamp_op) | at least 100 mV | 421 | 507 | 272 | extracted | met |
 | Preamp bandwidth, samplers as load (preamp_op) | at least 1 GHz | 0.95 | 0.80 | 1.08 | extracted | missed at tt and ss_cold |
@@ -82,7 +82,7 @@ substrate noise, crosstalk), not by thermal noise. The clock-to-output and
 rail figures come from link_post. The rail figure is the sampler buffer's own
 overshoot into the kit buffer's input.
 
-The calibrated offset misses at ff_hot (worst 10.25 mV), where the drawn
+The calibrated offset misses at ff_hot (worst 10.42 mV), where the drawn
 samplers' own offset is about twice that at tt and the preamp gain lowest.
 One trim serves both samplers, so half their difference remains, and in the
 worst sample the d0 search ended at code 0, so the trim range did not cover
@@ -99,7 +99,10 @@ rx_top into build/layout, and the wiring of the termination's pins as kit
 metal resistors into benches/rx_term_wiring.sp, which the trim, step and link
 decks put at the receiver pins (the committed copy must equal the script's).
 layout/devices.py holds the few drawing functions: a MOS finger row, a poly
-resistor, taps, vias and tracks. The preamp pair and each sampler pair are
+resistor, taps, vias and tracks. Each device kind it draws is proved first in
+a one-device cell (layout/proofs.py, checked in DRC, LVS and extraction by
+`make proofs`, signoff/devices.toml, which is not part of CI since the cells
+have no rows). The preamp pair and each sampler pair are
 interdigitated with dummies, the DAC units sit in one array with dummy units,
 the termination's strips are point-symmetric about its centre tap, and
 outp/outn and clk/clkb run as matched pairs.
@@ -151,15 +154,28 @@ link over clock phases at each corner, doc/phase_window.rst).
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file: tx_driver, rx_term, rx_preamp, rx_trim_dac, rx_sampler, and the levels above them (rx_clkbuf, rx_top) |
-| layout/ | the klayout.db script that draws the receiver, one file a cell |
+| layout/ | the klayout.db script that draws the receiver, one file a cell, and the one-device proof cells |
 | benches/ | ngspice decks, the line ladder and the PRBS sources with their generators, the co-simulation tile of rx_cal, the link top |
 | rtl/, tb/, mk/ | rx_cal, its co-simulation wrapper, its testbench and build rules |
 | python/butterm/ | PRBS7, the waveform reader, error count, eye and clock-to-output measurement |
 | tests/ | tests of the measurement code, with their cases in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the configurations, the copies of the locked limits, the crossing runs' configuration, and the pending list |
+| signoff/ | the configurations, the copies of the locked limits, the configurations of the crossing runs and the device proofs, and the pending list |
 | doc/ | design review table, design failure notes, crossings and clock phase tables, layout pictures and their generators |
 
 ## Timing
 
-The local full run took 37 min 43 s on 8 cores that it shared with the
-crossing runs (199 CPU minutes). The CI run's times are not recorded yet.
+The whole of `.ci/run` on a clean clone with an empty HOME took 19 min 46 s on
+8 cores (129 CPU minutes). The two configurations run at once: the spec
+check of signoff/butterm.toml took 18 min 25 s, and signoff/receiver.toml
+ended within 2 min. Each run of a bench, one ngspice thread a run, in that
+run:
+
+| Bench | Wall time a run |
+|---|---|
+| ladder, driver, trim, preamp_op | 1 s or less |
+| step | 6 to 8 s |
+| sampler | 10 s |
+| kick | 38 s |
+| offset | 66 to 98 s a sample, 60 samples |
+| link (6 runs: each corner at its own VTX and at 0.36 V) | 5 min 39 s to 6 min 24 s, trim search, noise and post script included |
+| link2g | 3 min 25 s to 4 min 25 s |
