@@ -6,7 +6,8 @@ crossings of its ranges. We ran the shortest bench of every block once at five
 of them, on the same extracted receiver and schematic driver as the full run,
 with `make crossings` (signoff/crossings.toml, ``signoff sim`` one bench and
 crossing at a time, the offset with 5 mismatch samples). The table comes from
-that run, on the design of the README's full run. The limits are those of the
+that run, on the design of the README's CI run. The offset deck then ran at
+ngspice's default tolerance and a 20 ps step, before it was loosened for CI. The limits are those of the
 specification's corners and of the project's rows, given for comparison.
 
 .. include:: crossings_table.rst

@@ -187,7 +187,7 @@ they say otherwise.
      - The README's timing table from the last full run. On two extracted
        samples at ff_hot (``signoff sim`` of both decks) the eight thresholds
        of the search and of the ramps differed by 0.02 to 1.17 mV, the search
-       reading higher in every sampler 1 case by 0.91 to 1.17 mV.
+       reading higher in every sampler 1 case by 0.91 to 1.17 mV. The ramps' deck was an earlier version, so these samples are not those of the README's run.
    * - F1
      - Offset at ff_hot failed in the first cut: 7.59 mV after calibration in
        sample 3, because the preamp gain falls to 2.7 there and divides the
@@ -198,7 +198,7 @@ they say otherwise.
        offset above 5 mV at ff_hot"). The trim range stays wider than the
        largest raw offset at every corner, since no calibration code reaches
        either end of the array.
-     - ``offset``, 20 samples at each corner: worst 4.33, 2.36 and 10.25 mV at tt, ss_cold and ff_hot. At tt and ss_cold the searches stay within codes 8 to 20. At ff_hot 7 of 20 samples exceed 5 mV, and in sample 12 the d0 search ended at code 0, so the trim range did not cover that sampler's -15.3 mV: the drawn samplers' own offset is about twice that at tt there. The row stays in
+     - ``offset``, 20 samples at each corner: worst 4.32, 2.59 and 10.42 mV at tt, ss_cold and ff_hot. At tt and ss_cold the searches stay within codes 7 to 20. At ff_hot 7 of 20 samples exceed 5 mV, and in sample 12 the d0 search ended at code 0, so the trim range did not cover that sampler's -15.3 mV: the drawn samplers' own offset is about twice that at tt there. The row stays in
        signoff/pending at ff_hot after three recorded attempts.
    * - F2
      - The samplers kicked the shared preamp outputs by about 100 mV at each
@@ -209,7 +209,7 @@ they say otherwise.
        kick lands and decays long before the other sampler's edge (DR12).
      - ``kick`` on the extracted rx_top: 0.11, 3.12 and 0.53 mV residue, and 314 to 576 ps from the preamp, at tt, ss_cold and ff_hot. ``link`` prints the
        spread of clock-to-output over every decision after calibration:
-       433 to 563 ps at ss_cold (308 to 372 ps at tt, 247 to 355 ps at ff_hot).
+       434 to 565 ps at ss_cold (309 to 373 ps at tt, 248 to 356 ps at ff_hot).
    * - F3
      - The link deck took its termination code from a table keyed on VDD,
        which goes stale once the layout or VTX moves the termination.
@@ -225,7 +225,7 @@ they say otherwise.
        sampler output in the link, offset, kick, noise and sampler decks, in
        place of the bridge or the capacitor.
      - ``link`` prints how far d0 and d1 go beyond the rails after
-       calibration: 91, 113 and 66 mV at tt, ss_cold and ff_hot at VTX 0.36 V. What remains is the sampler buffer's own overshoot, coupled through its gate-drain capacitance into the kit buffer's input, well under a junction's forward voltage.
+       calibration: 88, 109 and 64 mV at tt, ss_cold and ff_hot at VTX 0.36 V. What remains is the sampler buffer's own overshoot, coupled through its gate-drain capacitance into the kit buffer's input, well under a junction's forward voltage.
    * - F5
      - Nothing bounded the error rate, since a noiseless transient says
        nothing about noise.

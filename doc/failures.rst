@@ -111,6 +111,8 @@ Link misses at 2 Gb/s after the reset change
   sampler is not fully reset before its next evaluation.
 - Status: 2 Gb/s is a stretch row. It is listed in signoff/pending and left
   open, since the 1 Gb/s rows and the offset row need the held-back reset.
+  With the evaluation-window buffer and the drawn receiver, the README's CI
+  run gives 55 errors at ss_cold and none at tt and ff_hot.
 
 Sampler hysteresis from the other sampler's reset
 -------------------------------------------------
@@ -213,14 +215,15 @@ Calibrated offset above 5 mV at ff_hot
      ff_hot and was no faster once the window was set.
 
 - Status: the third design is kept, because it meets the sampler's
-  clock-to-output on the drawn cells. Drawn and extracted, it gives 4.33,
-  2.36 and 10.25 mV worst at tt, ss_cold and ff_hot (full run, 20 samples a
-  corner). From the difference of the two samplers' raw thresholds, the
-  samplers' own offset is 2.3 mV (one sigma, input-referred) at tt and 5.6 mV
-  at ff_hot, so the drawn samplers lose more at ff_hot than the preamp gain
+  clock-to-output on the drawn cells. Drawn and extracted, it gives 4.32,
+  2.59 and 10.42 mV worst at tt, ss_cold and ff_hot (the README's CI run, 20
+  samples a corner). From the difference of the two samplers' raw thresholds,
+  the samplers' own offset is 2.4 mV (one sigma, input-referred) at tt and
+  5.7 mV at ff_hot, so the drawn samplers lose more at ff_hot than the preamp gain
   explains. In the worst sample the d0 search ended at code 0, so the trim
-  range no longer covers every sampler at ff_hot. Narrow reset devices, run
-  the same way, gave 9.78 mV, so the reset width is not the cause.
+  range no longer covers every sampler at ff_hot. Narrow reset devices gave
+  9.78 mV at ff_hot (20 samples, ``signoff sim``), so the reset width is not
+  the cause.
   offset_calibrated stays in signoff/pending. Closing it needs more preamp
   gain at ff_hot than one stage gives (entry "Preamp gain of 4 not reached at
   ff_hot") or a trim for each sampler, which the stretch row asks for too.

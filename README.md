@@ -26,7 +26,7 @@ NAND SR latch behind two inverters.
 
 ## Results
 
-The figures below come from the full `signoff run` of `make check` (the CI run of 2026-12-23 on a clean clone with an empty HOME, before the offset deck's operating-point resistors and the extracted kit buffers in the link decks).
+The figures below come from the full `signoff run` of `make check` (the CI run of 2026-12-23 on a clean clone of the sources of this commit, with an empty HOME).
 The receiver is drawn and extracted: every receiver block runs as Magic
 extracted it (capacitance only), with the termination's pin wiring from the
 layout script. The driver is a schematic with wire estimates, so the link
@@ -68,8 +68,8 @@ The last seven rows are the project's own. The preamp gain is 3.54, 3.98 and
 |---|---|---|---|
 | Termination code found by the trim procedure | 9 | 14 | 7 |
 | Calibration code | 15 | 15 | 14 |
-| Clock-to-output over all decisions after calibration, ps | 308 to 372 | 433 to 563 | 247 to 355 |
-| d0 and d1 beyond the rails, mV | 91 | 113 | 66 |
+| Clock-to-output over all decisions after calibration, ps | 309 to 373 | 434 to 565 | 248 to 356 |
+| d0 and d1 beyond the rails, mV | 88 | 109 | 64 |
 | Input-referred noise, uV rms (estimate) | 224 | 191 | 308 |
 | Half the eye over the noise (estimate) | 124 | 142 | 89 |
 
@@ -88,6 +88,16 @@ One trim serves both samplers, so half their difference remains, and in the
 worst sample the d0 search ended at code 0, so the trim range did not cover
 that sampler's 15.3 mV either. It stands in signoff/pending with the
 preamp bandwidth, after three recorded attempts each (doc/failures.rst).
+
+Two runs were recorded once outside CI, on the same design. At the crossings
+of the specification's ranges (doc/crossings.rst) every block works, and the
+misses (the termination's span with res high or low against temperature, the
+kick residue at ss, 1.62 V, 100 C, the offset at the ff crossings) stand in
+signoff/pending with their analysis. The clock phase sweep
+(doc/phase_window.rst) gave no error at any phase of a 100 ps grid across the
+bit at any corner. By an estimate from the preamp's bandwidth, the bench's
+phase sits under 150 ps from the data crossing at the samplers at tt and
+ss_cold, which also stands in signoff/pending.
 
 
 ## Receiver layout
@@ -164,10 +174,10 @@ link over clock phases at each corner, doc/phase_window.rst).
 
 ## Timing
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 19 min 46 s on
-8 cores (129 CPU minutes). The two configurations run at once: the spec
-check of signoff/butterm.toml took 18 min 25 s, and signoff/receiver.toml
-ended within 2 min. Each run of a bench, one ngspice thread a run, in that
+The whole of `.ci/run` on a clean clone with an empty HOME took 19 min 47 s on
+8 cores (127 CPU minutes). The two configurations run at once: the spec
+check of signoff/butterm.toml took 18 min 17 s, and signoff/receiver.toml
+ended after 1 min 42 s. Each run of a bench, one ngspice thread a run, in that
 run:
 
 | Bench | Wall time a run |
@@ -175,7 +185,10 @@ run:
 | ladder, driver, trim, preamp_op | 1 s or less |
 | step | 6 to 8 s |
 | sampler | 10 s |
-| kick | 38 s |
-| offset | 66 to 98 s a sample, 60 samples |
-| link (6 runs: each corner at its own VTX and at 0.36 V) | 5 min 39 s to 6 min 24 s, trim search, noise and post script included |
-| link2g | 3 min 25 s to 4 min 25 s |
+| kick | 42 to 44 s |
+| offset | 62 to 91 s a sample, 60 samples |
+| link (6 runs: each corner at its own VTX and at 0.36 V) | 5 min 31 s to 6 min 15 s, trim search, noise and post script included |
+| link2g | 3 min 38 s to 4 min 39 s |
+
+The recorded runs take longer: `make crossings` took 33 min and `make
+phase-window` 60 min, each on 8 cores that it shared with other runs.
