@@ -60,7 +60,7 @@ is the bench's passive line model.
 | Clock-to-output driven from the preamp (kick) | at most 700 ps | 390 | 576 | 314 | extracted | met |
 | Sampler clock-to-output at ss, 1.62 V, 100 C (sampler) | at most 700 ps | | 625 | | extracted | met |
 
-The last seven rows are the project's own. The preamp gain is 3.54, 3.98 and
+The last seven rows and the driver at ss, 1.62 V, 100 C are the project's own. The preamp gain is 3.54, 3.98 and
 2.79 at tt, ss_cold and ff_hot (preamp_op, input at 0.22 V), under the gain of
 4 that the plan asks for. The link runs print more, at VTX 0.36 V:
 
