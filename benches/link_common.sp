@@ -30,14 +30,7 @@ vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 vreq cal_req 0 pwl(0 0 40n 0 40.1n {vdd})
 
 * TERMINATION CODE
-* term_code is the code that the trim procedure of the step deck picked on the
-* same netlist, corner and VTX, given by benches/link_trimmed.sh ahead of this
-* deck.
-vterm4 term4 0 {vdd * floor(term_code / 16)}
-vterm3 term3 0 {vdd * (floor(term_code / 8) - 2 * floor(term_code / 16))}
-vterm2 term2 0 {vdd * (floor(term_code / 4) - 2 * floor(term_code / 8))}
-vterm1 term1 0 {vdd * (floor(term_code / 2) - 2 * floor(term_code / 4))}
-vterm0 term0 0 {vdd * (term_code - 2 * floor(term_code / 2))}
+.include $ROOT/benches/term_code.sp
 
 xlink dinp dinn clk clkb ibias term4 term3 term2 term1 term0 cal_req rst_n d0 d1 cal_done txp txn rxp rxn vdd vtx vss link_top
 

@@ -18,13 +18,9 @@ XRsp sp rxp sky130_fd_pr__res_generic_po w=2 l=4.3
 XRsn sn rxn sky130_fd_pr__res_generic_po w=2 l=4.3
 
 * CONTROLS
-* term_code from the trim procedure, trim at 16, and one clk edge at 1 ns for the
+* the trimmed termination code, trim at 16, and one clk edge at 1 ns for the
 * integration time; at the operating point both samplers sit in reset
-vterm4 term4 0 {vdd * floor(term_code / 16)}
-vterm3 term3 0 {vdd * (floor(term_code / 8) - 2 * floor(term_code / 16))}
-vterm2 term2 0 {vdd * (floor(term_code / 4) - 2 * floor(term_code / 8))}
-vterm1 term1 0 {vdd * (floor(term_code / 2) - 2 * floor(term_code / 4))}
-vterm0 term0 0 {vdd * (term_code - 2 * floor(term_code / 2))}
+.include $ROOT/benches/term_code.sp
 vtrim4 trim4 0 {vdd}
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0
