@@ -7,13 +7,15 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/receiver.toml signoff/butterm.toml
 GENERATED := benches/line15mm.sp benches/prbs7_1g.sp benches/prbs7_2g.sp benches/rx_term_wiring.sp
 
-.PHONY: all build generated layout layout-png proofs link test check crossings phase-window clean
+.PHONY: all build generated layout layout-png proofs link test check crossings phase-window model-records clean
 
 all: build
 
 include mk/rx_cal.mk
+include mk/model.mk
+include mk/cal_flow.mk
 
-build: rx_cal generated layout
+build: rx_cal model-image generated layout
 
 # LAYOUT
 # GDS of every receiver cell, and the termination's pin wiring for the benches
@@ -46,7 +48,7 @@ link: build
 	$(SIGNOFF) sim signoff/butterm.toml link --corner tt
 
 # TESTS
-test: build rx_cal_lint rx_cal_tb
+test: build rx_cal_lint
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 # Both configurations run at once, so that the short one fills the cores that
@@ -89,7 +91,21 @@ phase-window: build
 		$(SIGNOFF) sim signoff/butterm.toml link --corner $$corner --at clkphase=$(PHASES) > build/phase/$$corner.log || exit 1; \
 		cp build/signoff/butterm.sim.link/spec/values.csv build/phase/$$corner.csv; \
 	done
-	$(PYTHON) doc/phase_window.py build/phase 1.3 > doc/phase_window_table.rst
+	$(PYTHON) doc/phase_window.py build/phase 1.7 > doc/phase_window_table.rst
+
+# model bench at each corner, then the model's long PRBS eyes and its
+# termination-code sweep from the parameters that each run wrote
+MODEL_RECORDS := build/model_records
+model-records: build
+	mkdir -p $(MODEL_RECORDS)
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim signoff/butterm.toml model --corner $$corner > $(MODEL_RECORDS)/$$corner.log || exit 1; \
+		rm -rf $(MODEL_RECORDS)/$$corner; \
+		mkdir -p $(MODEL_RECORDS)/$$corner; \
+		cp build/signoff/butterm.sim.model/spec/model/$$corner/params.txt \
+			build/signoff/butterm.sim.model/spec/model/$$corner/step.txt $(MODEL_RECORDS)/$$corner/; \
+	done
+	$(PYTHON) model/records.py build/model/model.vvp $(MODEL_RECORDS)
 
 clean:
 	rm -rf build

@@ -40,7 +40,7 @@ xlink dinp dinn clk clkb ibias term4 term3 term2 term1 term0 cal_req rst_n d0 d1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save rxp rxn d0 d1 clk cal_done vdd vtx vvdd#branch vvtx#branch term4 term3 term2 term1 term0 xlink.trim4 xlink.trim3 xlink.trim2 xlink.trim1 xlink.trim0
+save rxp rxn d0 d1 clk cal_done vdd vtx vvdd#branch vvtx#branch v.xlink.vmdrv#branch v.xlink.vmrx#branch v.xlink.vmcal#branch term4 term3 term2 term1 term0 xlink.trim4 xlink.trim3 xlink.trim2 xlink.trim1 xlink.trim0
 
 run
 let half = v(vdd)[0] / 2
@@ -52,6 +52,13 @@ if tcal gt 0
   meas tran ivdd avg i(vvdd) from=$&tfrom to=$&tend
   meas tran ivtx avg i(vvtx) from=$&tfrom to=$&tend
   let power_mw = -1000 * (v(vdd)[0] * ivdd + v(vtx)[0] * ivtx)
+  meas tran idrv avg i(v.xlink.vmdrv) from=$&tfrom to=$&tend
+  meas tran irx avg i(v.xlink.vmrx) from=$&tfrom to=$&tend
+  meas tran ical avg i(v.xlink.vmcal) from=$&tfrom to=$&tend
+  let power_vtx_mw = -1000 * v(vtx)[0] * ivtx
+  let power_driver_mw = 1000 * v(vdd)[0] * idrv
+  let power_receiver_mw = 1000 * v(vdd)[0] * irx
+  let power_logic_mw = 1000 * v(vdd)[0] * ical
   let cal_done_ns = tcal * 1e9
   let code = 0
   let term_code = 0
@@ -59,7 +66,7 @@ if tcal gt 0
     let code = 2 * code + (v(xlink.trim$bit)[length(time) - 1] gt half)
     let term_code = 2 * term_code + (v(term$bit)[0] gt half)
   end
-  print power_mw cal_done_ns code term_code
+  print power_mw power_vtx_mw power_driver_mw power_receiver_mw power_logic_mw cal_done_ns code term_code
 end
 wrdata link.txt v(rxp) v(rxn) v(d0) v(d1) v(clk) v(cal_done)
 .endc

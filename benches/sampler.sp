@@ -36,6 +36,8 @@ save clk clkb d0 d1 vdd
 tran 1p 16n
 let half = v(vdd)[0] / 2
 let worst = 0
+let worst0 = 0
+let worst1 = 0
 let hold_failures = 0
 let measured = 0
 * edges 3 to 7 of each sampler, each from a known opposite state; edge k samples
@@ -55,6 +57,8 @@ foreach k 3 4 5 6 7
   let delay0 = tq0 - tclk
   let delay1 = tq1 - tclkb
   let worst = max(worst, max(delay0, delay1))
+  let worst0 = max(worst0, delay0)
+  let worst1 = max(worst1, delay1)
   let expected = $k - 2 * floor($k / 2)
   let tlate0 = tclk + 1.9n
   let tlate1 = tclkb + 1.9n
@@ -74,7 +78,9 @@ foreach k 3 4 5 6 7
 end
 if measured = 5
   let clk_q_ps = worst * 1e12
-  print clk_q_ps hold_failures
+  let clk_q0_ps = worst0 * 1e12
+  let clk_q1_ps = worst1 * 1e12
+  print clk_q_ps clk_q0_ps clk_q1_ps hold_failures
 end
 .endc
 .end

@@ -1,4 +1,6 @@
 step: received step flatness with the termination code chosen from the measured driver
+* the model bench sets end_steps to 1 for steps at codes 0 and 31 as well
+.csparam end_steps = 0
 .include $ROOT/benches/line15mm.sp
 .include $ROOT/benches/rx_term_wiring.sp
 
@@ -146,6 +148,9 @@ end
 
 * FIGURES
 let flat_err_pct = 100 * error_max_v / full
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt received
 let step_mv = 1000 * full
 echo code = $&best
 echo r_s_ohm = $&r_s_ohm
@@ -154,6 +159,30 @@ echo r_term_ohm = $&r_term_ohm
 echo step_mv = $&step_mv
 if error_max_v ge 0
   echo flat_err_pct = $&flat_err_pct
+end
+let code = 0
+while code lt 32
+  let value = ohms[code]
+  echo r_code_$&code = $&value
+  let code = code + 1
+end
+
+* END CODES
+* The trimmed step has almost no tail, so the model's line fit takes its
+* tail from the two end codes.
+if end_steps gt 0
+  foreach ends 0 31
+    let level = $high * $ends / 31
+    alter vterm4 dc = $&level
+    alter vterm3 dc = $&level
+    alter vterm2 dc = $&level
+    alter vterm1 dc = $&level
+    alter vterm0 dc = $&level
+    tran 2p 8n
+    let received = v(rxp) - v(rxn)
+    wrdata step_code_$ends received
+    destroy $curplot
+  end
 end
 .endc
 .end

@@ -10,6 +10,7 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 MARGIN_PS = 150
+BIT_NS = 1.0
 
 
 def errors_by_phase(path):
@@ -26,17 +27,30 @@ def errors_by_phase(path):
 
 
 def window(errors, bench):
-    """The run of error-free phases that holds the bench's phase, as (first, last), or None."""
+    """The run of error-free phases that holds the bench's phase, as (first, last), or None.
+
+    A sweep whose ends lie one bit apart covers the whole bit, so the run is
+    followed across its ends, into the copies of the sweep one bit earlier and
+    later. A run that spans the whole bit returns (-inf, inf).
+    """
     phases = sorted(errors)
     if errors.get(bench) != 0:
         return None
-    index = phases.index(bench)
+    cyclic = abs(phases[-1] - phases[0] - BIT_NS) < 1e-6
+    points = phases
+    if cyclic:
+        points = sorted({round(p + shift, 3) for p in phases for shift in (-BIT_NS, 0.0, BIT_NS)})
+    free = {p: errors[p if p in errors else round(p - BIT_NS, 3) if round(p - BIT_NS, 3) in errors
+                      else round(p + BIT_NS, 3)] == 0 for p in points}
+    index = points.index(bench)
     first = last = index
-    while first > 0 and errors[phases[first - 1]] == 0:
+    while first > 0 and free[points[first - 1]]:
         first -= 1
-    while last < len(phases) - 1 and errors[phases[last + 1]] == 0:
+    while last < len(points) - 1 and free[points[last + 1]]:
         last += 1
-    return phases[first], phases[last]
+    if cyclic and points[last] - points[first] >= 2 * BIT_NS - 1e-6:
+        return float("-inf"), float("inf")
+    return points[first], points[last]
 
 
 def main(folder, bench):
@@ -61,9 +75,11 @@ def main(folder, bench):
         found = window(errors, bench)
         if found is None:
             span, margins, verdict = "none", "", "no"
+        elif found == (float("-inf"), float("inf")):
+            span, margins, verdict = "the whole bit", f"{BIT_NS * 500:.0f}, {BIT_NS * 500:.0f} at least", "yes"
         else:
             below, above = (bench - found[0]) * 1e3, (found[1] - bench) * 1e3
-            edge = (found[0] == phases[0], found[1] == phases[-1])
+            edge = (found[0] <= phases[0], found[1] >= phases[-1])
             span = f"{found[0]:g} to {found[1]:g}" + (" (sweep edge)" if any(edge) else "")
             margins = f"{below:.0f}, {above:.0f}"
             verdict = "yes" if min(below, above) >= MARGIN_PS else "no"

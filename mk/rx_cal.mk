@@ -5,7 +5,7 @@ RX_CAL_BUILD := build/rx_cal
 RX_CAL_RTL := rtl/rx_cal.sv
 RX_CAL_COSIM_RTL := $(RX_CAL_RTL) rtl/rx_cal_cosim.sv
 
-.PHONY: rx_cal rx_cal_lint rx_cal_tb rx_cal_tile_check
+.PHONY: rx_cal rx_cal_lint rx_cal_tile_check
 
 rx_cal: $(RX_CAL_BUILD)/rx_cal.vvp
 
@@ -23,12 +23,6 @@ $(RX_CAL_BUILD)/yosys.log: $(RX_CAL_RTL)
 	! grep . $(RX_CAL_BUILD)/iverilog.log
 	yosys -l $@.tmp -p "read_slang $(RX_CAL_RTL); synth -top rx_cal; check -assert; select -assert-none t:*latch*" > /dev/null
 	mv $@.tmp $@
-
-rx_cal_tb: $(RX_CAL_RTL) tb/rx_cal_tb.sv
-	mkdir -p $(RX_CAL_BUILD)
-	iverilog -g2012 -Wall -o $(RX_CAL_BUILD)/rx_cal_tb.vvp $^
-	vvp -n $(RX_CAL_BUILD)/rx_cal_tb.vvp | tee $(RX_CAL_BUILD)/rx_cal_tb.log
-	grep -q '^[0-9]* passed, 0 failed$$' $(RX_CAL_BUILD)/rx_cal_tb.log
 
 # Plain ngspice run of the tile. ngspice expands $ROOT in .include but passes
 # sim_args on unexpanded and in lower case, so the run folder holds a

@@ -1,0 +1,2 @@
+read_db $::env(CAL_ODB)
+check_antennas
