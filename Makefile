@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/receiver.toml signoff/butterm.toml
 GENERATED := benches/line15mm.sp benches/prbs7_1g.sp benches/prbs7_2g.sp benches/rx_term_wiring.sp
 
-.PHONY: all build generated layout layout-png proofs link test check crossings phase-window model-records clean
+.PHONY: all build generated layout layout-png proofs link test check crossings phase-window model-records datasheet-plots clean
 
 all: build
 
@@ -103,9 +103,17 @@ model-records: build
 		rm -rf $(MODEL_RECORDS)/$$corner; \
 		mkdir -p $(MODEL_RECORDS)/$$corner; \
 		cp build/signoff/butterm.sim.model/spec/model/$$corner/params.txt \
-			build/signoff/butterm.sim.model/spec/model/$$corner/step.txt $(MODEL_RECORDS)/$$corner/; \
+			build/signoff/butterm.sim.model/spec/model/$$corner/step.txt \
+			build/signoff/butterm.sim.model/spec/model/$$corner/step_matched.txt \
+			build/signoff/butterm.sim.model/spec/model/$$corner/step_matched.log $(MODEL_RECORDS)/$$corner/; \
 	done
 	$(PYTHON) model/records.py build/model/model.vvp $(MODEL_RECORDS)
+
+# plots and generated tables of the datasheet, from the full run of make
+# check, make model-records and make phase-window
+EYE_RUN ?= build/signoff/butterm/spec/link/ss_cold_vtx_0.36
+datasheet-plots:
+	$(PYTHON) doc/datasheet_plots.py $(EYE_RUN) $(MODEL_RECORDS) build/phase doc/plots
 
 clean:
 	rm -rf build

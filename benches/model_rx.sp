@@ -20,8 +20,8 @@ XRsp sp rxp sky130_fd_pr__res_generic_po w=2 l=4.3
 XRsn sn rxn sky130_fd_pr__res_generic_po w=2 l=4.3
 
 * CONTROLS
-* termination and trim at code 16; the clocks start low, with both samplers in
-* reset, and run only in the transient
+* termination at code 16; the clocks start low, with both samplers in reset,
+* and run only in the transient
 vterm4 term4 0 {vdd}
 vterm3 term3 0 0
 vterm2 term2 0 0
@@ -85,12 +85,27 @@ while code lt 32
 end
 
 * THRESHOLDS
-* trim back at 16, input released, clocks running
-alter vtrim4 dc = $high
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
+* Taken at the code whose output lies nearest zero, so that the thresholds
+* stay inside the ramp whatever the DAC does; the model refers them to code 16.
+let ramp_code = 0
+let code = 1
+while code lt 32
+  if abs(output_mv[code]) lt abs(output_mv[ramp_code])
+    let ramp_code = code
+  end
+  let code = code + 1
+end
+echo ramp_code = $&ramp_code
+let level4 = $high * (floor(ramp_code / 16))
+let level3 = $high * (floor(ramp_code / 8) - 2 * floor(ramp_code / 16))
+let level2 = $high * (floor(ramp_code / 4) - 2 * floor(ramp_code / 8))
+let level1 = $high * (floor(ramp_code / 2) - 2 * floor(ramp_code / 4))
+let level0 = $high * (ramp_code - 2 * floor(ramp_code / 2))
+alter vtrim4 dc = $&level4
+alter vtrim3 dc = $&level3
+alter vtrim2 dc = $&level2
+alter vtrim1 dc = $&level1
+alter vtrim0 dc = $&level0
 alter vcal dc = 0
 let edge = clkphase - 25p
 let low = ui - 50p

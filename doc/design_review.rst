@@ -28,8 +28,9 @@ they say otherwise.
      - high
      - Two searches, on d0 alone and on d1 alone, then the rounded mean code.
      - ``offset`` prints each sampler's residual, both search codes and the
-       final code: worst 4.08 mV over 20 samples. tb/rx_cal_tb.sv has
-       thresholds 6 and 30 mV apart in both orders.
+       final code: worst 4.08 mV over 20 samples. ``cal_bench`` has
+       thresholds 6 and 30 mV apart in both orders, each ending within one
+       code of the midpoint: no failed check.
    * - DR2
      - The kit narrows res_generic_po by 0.078 um at ss and 0.034 um at ff. With
        2 um legs the spread exceeds what a linear 5-bit array covers.
@@ -69,7 +70,9 @@ they say otherwise.
      - high
      - Two-flop synchronisers on clk rising and a state that advances on an
        enable every fourth cycle.
-     - The flow script's slack figures, not built yet (pending).
+     - ``cal_flow`` at ss, 100 C, 1.60 V and ff, -40 C, 1.95 V with a 5%
+       derate, routed: worst setup and hold slack in the results of the
+       README, with no violation.
    * - DR7
      - The pull-up's gate drive is VDD minus VTX, so a driver sized at the
        locked corners reaches 3 to 3.5 ohm at ss, 1.62 V, 100 C, VTX 0.44 V.
@@ -81,10 +84,11 @@ they say otherwise.
      - A trim change reaches the DAC after the next decisions are taken, which
        biases each search.
      - medium
-     - Two discarded steps after every trim change. Every bridge has 50 to
+     - One discarded step after every trim change. Every bridge has 50 to
        100 ps delays and edges.
-     - tb/rx_cal_tb.sv with a comparator lagging by two cycles gives the same
-       code as without lag. benches/rx_cal_tile.sp states its bridges.
+     - ``cal_bench`` with a trim DAC that reaches the samplers two cycles late
+       gives the same code as without lag. benches/rx_cal_tile.sp states its
+       bridges.
    * - DR9
      - The CPU time of the offset samples was underestimated.
      - low
@@ -98,7 +102,9 @@ they say otherwise.
      - The synchronised inputs are captured on the enable before any state
        logic reads them, so multicycle paths run only between enabled
        registers.
-     - rtl/rx_cal.sv. Its timing is checked by the flow script, not built yet.
+     - rtl/rx_cal.sv, timed by ``cal_flow``. The SDC declares the four-cycle
+       paths only from and to the registers that load on the enable, through
+       their next-state inputs.
    * - R2
      - Nothing lowered cal_done, so a second calibration showed a stale done
        while the input was still shorted, and the form of cal_req was open.
@@ -106,7 +112,8 @@ they say otherwise.
      - A four-phase handshake: cal_req is held until cal_done rises,
        cal_done falls after cal_req falls, and a new request starts from both
        low.
-     - tb/rx_cal_tb.sv runs two calibrations in a row.
+     - ``cal_bench`` runs two calibrations in a row under the handshake and a
+       reset during a search.
    * - R3
      - With cal_short high the preamp gates floated, so the offset was trimmed
        at an undefined common mode.

@@ -302,3 +302,64 @@ Samplers stopped deciding at ss, 1.62 V, 100 C
 - Fix: reset devices twice as wide (1.68 um). The sampler then gave 625 ps at
   the crossing, 631 ps at ss_cold and 338 ps at ff_hot on the extracted cells,
   and the crossing is kept as the project's row sampler_clk_q_slow_hot.
+
+Model front too slow for the step's flatness
+--------------------------------------------
+
+- Seen: the model bench at tt gave the model's trimmed step 5.2% from its
+  settled value 0.3 ns after the 50% point, where the extracted transistors
+  gave 0.43%, although the two eyes agreed within 0.1%.
+- Cause: the line model's front was a single pole. The transistor front has a
+  small precursor and then a steep rise, and a least-squares pole through
+  both is slow, so the model's step was still rising when the flatness window
+  opened.
+- Fix: a linear front of fitted length (0.36 ns at tt) in place of the pole,
+  rounded to whole model steps so that every transition adds exactly its
+  share. The fit error over the three steps fell from 1.8 to 1.1 mV rms, and
+  the model's step is within 0.07% of settled in the window.
+
+Sampler clock-to-output not measured at 3 mV
+--------------------------------------------
+
+- Seen: the model bench took each sampler's regeneration from its
+  clock-to-output at 10 mV and at 1 mV, then 3 mV. At tt the sampler bench
+  found no output change of sampler 1 at 1 mV, and at ss_cold none at 3 mV,
+  so the run stopped on a failed measure.
+- Cause: near the sampler's own offset the input of one sign no longer wins,
+  so the output keeps its state and no clock-to-output exists.
+- Fix: the second point is 40 mV, above any sampler offset, and the
+  regeneration time constant is the mean of the two samplers' slowing from
+  40 to 10 mV over ln 4.
+
+Sampler threshold not monotonic at ss_cold
+------------------------------------------
+
+- Seen: on the slow ramp of the model bench at ss_cold, sampler 1 decided 1
+  at -1.50 mV and then 0 up to 0.26 mV, and 0 again at 0.66 mV between two
+  decisions of 1, so the threshold search that took the highest 0 and the
+  lowest 1 stopped.
+- Cause: near its threshold a sampler is swayed by what the other sampler
+  just decided (the kick residue, 3.1 mV at ss_cold on the kick row), so a
+  few decisions lie on the wrong side.
+- Fix: the threshold is the input that the fewest decisions contradict, and
+  the number of stray decisions is printed with it (two for sampler 1 at
+  ss_cold, none at tt).
+
+Stock synthesis of rx_cal failed setup at the slow corner
+---------------------------------------------------------
+
+- Seen: the first run of the stock flow missed setup by 0.83 ns at ss, 100 C,
+  1.60 V, and timing repair brought it only to -0.82 ns.
+- Cause: the paths ran from the step register to the D pin of every register
+  that loads on it. Synthesis folded each register's next-state condition
+  into its enable, so step reached the hold multiplexer's select through
+  three gates and a buffer, and a mux2 select input alone takes 0.76 ns at
+  that corner, after 0.92 ns of clock-to-output of the reset flop.
+- Fix: before enable inference the flow makes each multiplexer that step
+  selects one mux2i cell with step on its select (flow/step_mux.tcl), so step
+  is one cell from every register that it loads, and the SDC names the
+  next-state input of those cells for the four-cycle paths. The routed
+  design met setup by 35 ps and hold by 46 ps at the two corners with the 5%
+  derate, and the synthesised netlist passed the calibration testbench of
+  that time at gate level. A clock gate on the step registers would leave
+  more margin.

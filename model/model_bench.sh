@@ -20,6 +20,10 @@ sed -i 's/^\.csparam end_steps = 0$/.csparam end_steps = 1/' step.sp
 run_deck step
 code=$(awk '$1 == "code" && $2 == "=" { printf "%.0f", $3 }' step.log)
 [ -n "$code" ] || { echo "step deck printed no termination code" >&2; exit 1; }
+# the same step into a Z0-matched termination, which the fit covers too
+write_deck "$root/benches/step_matched.sp" step_matched.sp
+run_deck step_matched
+sed -n 's/^r_matched_ohm = /r_matched_ohm = /p; s/^\(step_mv\|flat_err_pct\) = /matched_\1 = /p' step_matched.log
 
 # NOISE
 # the .noise estimate, kept with the parameters for the model's long eyes
@@ -44,6 +48,7 @@ run_deck model_rx
 
 # PARAMETERS
 python3 -m butterm.model_bench params --step-log step.log --steps step.txt step_code_0 step_code_31 \
+  --matched-step step_matched.txt --matched-log step_matched.log \
   --rx-log model_rx.log --thresholds thresholds.txt --preamp-log preamp_op.log \
   --sampler-logs sampler10.log sampler40.log --noise-log noise.log --vdd "$vdd" --vtx "$vtx" --clkphase-ns "$clkphase" \
   --out params.txt > params.log

@@ -151,23 +151,28 @@ def parameters(args):
     gain = need(preamp, "gain", args.preamp_log)
     pole = need(preamp, "bw_ghz", args.preamp_log)
 
-    # line: the trimmed step and the two end codes
+    # line: the trimmed step, the two end codes and the Z0-matched termination
     steps = []
-    for path, index in zip(args.steps, (code, 0, CODES - 1)):
+    matched = need(read_figures(args.matched_log), "r_matched_ohm", args.matched_log)
+    for path, r_l in zip(args.steps + [args.matched_step], [ohms[code], ohms[0], ohms[-1], matched]):
         waves = read_waves(path, columns=("time", "received"))
-        steps.append((waves["time"], waves["received"], ohms[index]))
+        steps.append((waves["time"], waves["received"], r_l))
     flight, rise, tail, rms = fit_line(steps, r_s, 2 * args.vtx)
 
     # trim DAC, input-referred and relative to code 16
     output = [need(rx, f"dac_out_mv_{c}", args.rx_log) for c in range(CODES)]
-    dac = [(value - output[16]) / gain for value in output]
+    dac = [(value - output[16]) / gain for value in output]  # mV
     if any(later <= earlier for earlier, later in zip(dac, dac[1:])):
         note = "the trim DAC is not monotonic"
         print(f"* {note}", file=sys.stderr)
 
-    # thresholds at code 16 with the input released
+    # Thresholds at the ramp's code, referred to code 16: a code that adds
+    # dac[c] at the input moves each threshold down by as much.
     waves = read_waves(args.thresholds, columns=("time", "vin", "d0", "d1", "clk"))
-    threshold0, threshold1, stray0, stray1 = thresholds(waves, args.vdd)
+    found = thresholds(waves, args.vdd)
+    ramp_code = int(round(need(rx, "ramp_code", args.rx_log)))
+    threshold0, threshold1 = (value + dac[ramp_code] * 1e-3 for value in found[:2])
+    stray0, stray1 = found[2:]
 
     # Regeneration from 10 mV and 40 mV at the samplers, averaged over the two.
     # Smaller inputs meet the samplers' own offset at some corners.
@@ -256,6 +261,8 @@ def parse_args(argv):
     params = commands.add_parser("params", help="write the model's parameters from the block runs")
     params.add_argument("--step-log", required=True)
     params.add_argument("--steps", nargs=3, required=True, help="trimmed step, code 0, code 31")
+    params.add_argument("--matched-step", required=True, help="the step into a Z0-matched termination")
+    params.add_argument("--matched-log", required=True)
     params.add_argument("--rx-log", required=True)
     params.add_argument("--thresholds", required=True)
     params.add_argument("--preamp-log", required=True)
