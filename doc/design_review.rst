@@ -261,3 +261,19 @@ they say otherwise.
        load within 0.3% at tt, ss and ff, drawn between dummies of the
        characterised 0.35 um width.
      - ``preamp_op`` on the extracted rx_top: gain 3.54, 3.98 and 2.79, output common mode 378, 397 and 344 mV, pair margin 421, 507 and 272 mV at tt, ss_cold and ff_hot.
+
+Observation from the model
+--------------------------
+
+The model's code sweep asked for a Z0-matched termination as a reference,
+and the same step into about 30 ohm per side on transistors
+(benches/step_matched.sp, in every run of the model bench) came out as flat
+as the trimmed step (0.14% at tt, 0.24% at ss_cold from 0.3 ns after
+arrival) and 2.9 times larger. The ladder's series resistance over its
+inductance puts the lossy-line regime above about 5.6 GHz, so a driver edge
+of this speed sees mostly RC diffusion over 0.34 ns, and the RC tail that
+the flat-response termination removes has settled before the flatness window
+opens. The specification sets the technique, so the design keeps it. The
+observation is for the plan: on this ladder at 1 Gb/s the trimmed
+termination costs amplitude without removing a tail, and a faster edge or a
+longer line would be needed to show its benefit.

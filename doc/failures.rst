@@ -363,3 +363,21 @@ Stock synthesis of rx_cal failed setup at the slow corner
   derate, and the synthesised netlist passed the calibration testbench of
   that time at gate level. A clock gate on the step registers would leave
   more margin.
+
+Model tail wrong for a Z0-matched termination
+---------------------------------------------
+
+- Seen: the model's code sweep gave a Z0-matched termination a step that
+  rose by 9.3% after its first arrival at tt, while the same driver and line
+  into ten parallel 10 um poly strips (30.2 ohm per side) gave a step within
+  0.14% of its settled value from 0.3 ns after arrival.
+- Cause: the model takes the first arrival from the specification's
+  equation, which holds for an ideal wavefront, and fitted its tail only to
+  steps at codes within 5 to 12 ohm. The ladder's series resistance over its
+  inductance puts the lossy-line regime above about 5.6 GHz, so the driver's
+  edge sees mostly RC diffusion, which settles within a few hundred
+  picoseconds. The tail that a 29.9 ohm load needs was never in the fit.
+- Fix: the model bench also runs the step into the matched termination
+  (benches/step_matched.sp), and the line fit covers the four steps. At tt
+  the tail time constant fell from 0.55 to 0.19 ns and the fit error rose
+  from 1.1 to 1.9 mV rms.
