@@ -56,7 +56,8 @@ def eye_plot(link_run, out):
                   linewidth=0.4, alpha=0.35)
     axes.set_xlabel("time in two bits (ns)")
     axes.set_ylabel("rxp - rxn (mV)")
-    axes.set_title(f"Receiver input, {link_run.name}, transistors")
+    corner, _, vtx = link_run.name.partition("_vtx_")
+    axes.set_title(f"Receiver input at {corner}, VTX {vtx or 'of the corner'} V, transistors")
     axes.grid(alpha=0.3)
     save(figure, out / "eye_worst.png")
 
