@@ -215,8 +215,10 @@ they say otherwise.
      - rx_clkbuf gives each sampler a fixed evaluation window, so its reset
        kick lands and decays long before the other sampler's edge (DR12).
      - ``kick`` on the extracted rx_top: 0.11, 3.12 and 0.53 mV residue, and 314 to 576 ps from the preamp, at tt, ss_cold and ff_hot. ``link`` prints the
-       spread of clock-to-output over every decision after calibration:
-       434 to 565 ps at ss_cold (309 to 373 ps at tt, 248 to 356 ps at ff_hot).
+       spread of clock-to-output over every decision after calibration, at
+       VTX 0.36 V with the clock phase at 1.7 ns: 435 to 515 ps at ss_cold
+       (308 to 358 ps at tt, 248 to 358 ps at ff_hot) in the CI run of
+       commit c04ac7e.
    * - F3
      - The link deck took its termination code from a table keyed on VDD,
        which goes stale once the layout or VTX moves the termination.
