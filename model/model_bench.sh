@@ -10,8 +10,6 @@ source "$root/benches/command_decks.sh"
 export PYTHONPATH="$root/python"
 vtx=${SIGNOFF_VTX:?}
 vdd=${SIGNOFF_VDD:?}
-clkphase=$(sed -n 's/^\.param clkphase = \([0-9.]*\)n$/\1/p' "$root/benches/model_eye.sp")
-if [ -n "$phase" ]; then clkphase=$(awk -v phase="$phase" 'BEGIN { printf "%g", phase * 1e9 }'); fi
 
 # LINE AND TERMINATION
 # the trim procedure, with steps at the two end codes for the tail
@@ -46,6 +44,15 @@ run_deck preamp_op
 write_deck "$root/benches/model_rx.sp" model_rx.sp
 run_deck model_rx
 
+# the clock phase of the decks as written, in ns for the model; an override
+# from signoff comes with its SPICE suffix
+clkphase=$(sed -n 's/^\.param clkphase = *//p' model_rx.sp)
+case "$clkphase" in
+  *n) clkphase=${clkphase%n} ;;
+  *) clkphase=$(awk -v phase="$clkphase" 'BEGIN { printf "%g", phase * 1e9 }') ;;
+esac
+[ -n "$clkphase" ] || { echo "model_rx deck has no clock phase" >&2; exit 1; }
+
 # PARAMETERS
 python3 -m butterm.model_bench params --step-log step.log --steps step.txt step_code_0 step_code_31 \
   --matched-step step_matched.txt --matched-log step_matched.log \
@@ -59,16 +66,12 @@ write_deck "$root/benches/model_eye.sp" model_eye.sp "$code"
 run_deck model_eye
 
 # MODEL
-# the parameter reader is a package, compiled first
-sources=("$root/model/model_params.sv")
-for file in "$root"/model/*.sv; do
-  [ "$file" = "$root/model/model_params.sv" ] || sources+=("$file")
-done
-iverilog -g2012 -o model.vvp -s model_tb "${sources[@]}" "$root/rtl/rx_cal.sv" > iverilog.log 2>&1 ||
-  { cat iverilog.log >&2; echo "the model does not compile" >&2; exit 1; }
-vvp -n model.vvp +params=params.txt +mode=link +bits=300 +out=model > model_link.log
-vvp -n model.vvp +params=params.txt +mode=step +out=model_step > model_step.log
-vvp -n model.vvp +params=params.txt +mode=calsweep +out=model_sweep > model_sweep.log
+# the image of mk/model.mk, brought up to date with the sources
+make -s -C "$root" model-image > make.log 2>&1 || { cat make.log >&2; echo "the model does not compile" >&2; exit 1; }
+image=$root/build/model/model.vvp
+vvp -n "$image" +params=params.txt +mode=link +bits=300 +out=model > model_link.log
+vvp -n "$image" +params=params.txt +mode=step +out=model_step > model_step.log
+vvp -n "$image" +params=params.txt +mode=calsweep +out=model_sweep > model_sweep.log
 for log in model_link model_step model_sweep; do
   if grep -Eq '^(FATAL|ERROR)|[Ee]rror' "$log.log"; then echo "model run $log failed" >&2; exit 1; fi
 done

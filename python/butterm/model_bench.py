@@ -5,9 +5,8 @@ import sys
 import numpy as np
 
 from butterm import MeasurementError
-from butterm.bits import count_errors, logic_levels, rising_crossings, falling_crossings
+from butterm.bits import count_errors, falling_crossings, logic_levels, rising_crossings, shifted_pattern
 from butterm.eye import eye_height, fold, pattern_shift
-from butterm.bits import shifted_pattern
 from butterm.prbs import prbs7
 from butterm.waves import read_waves
 
@@ -163,8 +162,7 @@ def parameters(args):
     output = [need(rx, f"dac_out_mv_{c}", args.rx_log) for c in range(CODES)]
     dac = [(value - output[16]) / gain for value in output]  # mV
     if any(later <= earlier for earlier, later in zip(dac, dac[1:])):
-        note = "the trim DAC is not monotonic"
-        print(f"* {note}", file=sys.stderr)
+        print("* the trim DAC is not monotonic", file=sys.stderr)
 
     # Thresholds at the ramp's code, referred to code 16: a code that adds
     # dac[c] at the input moves each threshold down by as much.
