@@ -218,7 +218,7 @@ they say otherwise.
        spread of clock-to-output over every decision after calibration, at
        VTX 0.36 V with the clock phase at 1.7 ns: 435 to 515 ps at ss_cold
        (308 to 358 ps at tt, 248 to 358 ps at ff_hot) in the CI run of
-       commit c04ac7e.
+       commit e2bd8b1.
    * - F3
      - The link deck took its termination code from a table keyed on VDD,
        which goes stale once the layout or VTX moves the termination.
