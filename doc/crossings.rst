@@ -6,8 +6,7 @@ crossings of its ranges. We ran the shortest bench of every block once at five
 of them, on the same extracted receiver and schematic driver as the full run,
 with `make crossings` (signoff/crossings.toml, ``signoff sim`` one bench and
 crossing at a time, the offset with 5 mismatch samples). The table comes from
-that run, on the design of the README's CI run. The offset deck then ran at
-ngspice's default tolerance and a 20 ps step, before it was loosened for CI. The limits are those of the
+that run, on the design of the README's CI run. The limits are those of the
 specification's corners and of the project's rows, given for comparison.
 
 .. include:: crossings_table.rst
@@ -26,18 +25,18 @@ What the table shows
   centred for the three corners covers. The trim procedure still reaches the
   flat code that the driver's resistance asks for (codes 5 to 22), so the link
   is not affected. The largest step at ss, 0 C, res low is 4.02% against 4%.
-- The samplers' reset kick leaves 6.1 and 6.6 mV at the other sampler's edge
+- The samplers' reset kick leaves 6.4 and 6.9 mV at the other sampler's edge
   at ss, 1.62 V, 100 C, over the 5 mV of the project's row kick_residue, where
   the preamp's loads are highest and its bandwidth lowest (0.72 GHz). That is
-  under 2 mV input-referred at a gain of 3.4, and the samplers still decide in
-  under 580 ps from the preamp. The first drawn sampler stopped deciding at
+  about 2 mV input-referred at a gain of 3.4, and the samplers still decide
+  within 580 ps from the preamp. The first drawn sampler stopped deciding at
   this crossing (design failure notes), and the crossing is now the project's
   row sampler_clk_q_slow_hot.
 - The calibrated offset of the 5 samples exceeds 5 mV at both ff crossings
-  (5.62 and 6.07 mV), as at ff_hot (signoff/pending).
-- The preamp output common mode is 458 mV at ff, 1.98 V, 100 C, res high,
+  (5.99 and 6.85 mV), as at ff_hot (signoff/pending).
+- The preamp output common mode is 473 mV at ff, 1.98 V, 100 C, res high,
   against the 450 mV of the project's row. The pair margin there is still
-  174 mV against the 100 mV row, which is the headroom that the common-mode
+  158 mV against the 100 mV row, which is the headroom that the common-mode
   row stands for.
 - The preamp bandwidth is under 1 GHz wherever the loads are high or the
   devices slow, as at ss_cold (signoff/pending).

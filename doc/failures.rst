@@ -221,7 +221,8 @@ Calibrated offset above 5 mV at ff_hot
   the samplers' own offset is 2.4 mV (one sigma, input-referred) at tt and
   5.7 mV at ff_hot, so the drawn samplers lose more at ff_hot than the preamp gain
   explains. In the worst sample the d0 search ended at code 0, so the trim
-  range no longer covers every sampler at ff_hot. Narrow reset devices gave
+  range no longer covered every sampler at ff_hot (mended in the entry "Trim
+  range short of the largest raw offset at ff_hot"). Narrow reset devices gave
   9.78 mV at ff_hot (20 samples, ``signoff sim``), so the reset width is not
   the cause.
   offset_calibrated stays in signoff/pending. Closing it needs more preamp
@@ -381,3 +382,49 @@ Model tail wrong for a Z0-matched termination
   (benches/step_matched.sp), and the line fit covers the four steps. At tt
   the tail time constant fell from 0.55 to 0.19 ns and the fit error rose
   from 1.1 to 1.9 mV rms.
+
+Trim range short of the largest raw offset at ff_hot
+----------------------------------------------------
+
+- Seen: in the README's earlier CI run (commit e2bd8b1) the d0 search of
+  ff_hot sample 12 ended at code 0 with a raw offset of -15.3 mV, and the
+  sampler was left at -10.4 mV. The trim moved the input-referred offset by
+  0.82 mV a code there, so code 0 reached only about 13 mV below code 16.
+- Cause: the DAC unit (w=0.42 l=4) was sized for steps of about 1 mV at a
+  preamp gain of 4 and the first cut's sampler offsets. The drawn samplers'
+  raw offsets at ff_hot are about twice those at tt.
+- Fix: the unit at l=2.8, about 1.4 times the current. The model bench gave
+  1.19 mV a code at tt (was 0.9 mV), and ``offset`` at ff_hot (20 samples,
+  ``signoff sim``) 1.4 mV a code, with every search between codes 5 and 22
+  and the largest raw offset 15.4 mV against about 22 mV of range. The
+  mismatch draws change with the netlist, so these samples do not compare one
+  to one with the earlier run. The DAC grid is drawn 7.2 um shorter, moved
+  right under its steering row. The next entry mends what this change broke.
+
+Trim DAC not monotonic at ss, 0 C
+---------------------------------
+
+- Seen: after the unit change above, the model bench at ss_cold printed that
+  the trim DAC is not monotonic. With the input shorted, code 15 gave a
+  preamp output difference of +0.23 mV and code 16 gave -0.23 mV, against
+  about 4.2 mV a code elsewhere. In ``offset`` at ss_cold every search that
+  ran below code 16 ended 1.5 to 3 codes low, and the worst sample rose to
+  3.51 mV.
+- Cause: each bit's current passes one minimum steering switch
+  (w=0.42 l=0.15). At ss, 0 C that switch needs about 1.3 V of gate drive to
+  carry the 16 units of bit 4, which leaves the unit sources 0.3 V, so they
+  leave saturation and bit 4 gives less than bits 0 to 3 together. The unit
+  at l=4 carried less current and was just monotonic (1.65 mV for the step
+  from code 15 to 16).
+- Fix: steering switches of w=0.84 for bit 3 and w=1.68 for bit 4, in
+  islands of their own in the steering row. A DC sweep of the codes on the
+  extracted rx_top at ss_cold (the DAC part of benches/model_rx.sp, run
+  outside signoff on the extracted netlist with the switch widths edited in) gave every step
+  between 4.23 and 4.33 mV at the preamp output. Drawn and extracted,
+  ``offset`` gave 2.72 mV worst at ss_cold and 5.47 mV at ff_hot (20 samples
+  each, ``signoff sim``, new mismatch draws again). The wider switches add
+  drain capacitance on outp and outn, and ``preamp_op`` gave 0.91, 0.77 and
+  1.03 GHz at tt, ss_cold and ff_hot against 0.95, 0.80 and 1.08 GHz before.
+  The bandwidth row was already open at tt and ss_cold (entry "Preamp
+  bandwidth under 1 GHz once extracted"), and the link rows do not depend on
+  the last few per cent of it, so the monotonic DAC was kept.

@@ -10,6 +10,9 @@ own VTX). Each run finds its own termination code and calibrates before the
 checked bits, as in CI. signoff ran every phase once more at VTX 0.36 V for
 the eye row, and those runs gave no error either. The sweep was run while the
 bench's phase was still 1.3 ns, and it holds 1.7 ns as one of its points.
+It also ran before the trim DAC's unit and steering switches were resized
+(design failure notes), which moved the preamp output common mode by about
+12 mV.
 
 .. include:: phase_window_table.rst
 

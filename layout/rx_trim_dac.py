@@ -21,11 +21,11 @@ GRID = [
     "3 4 4 3",
 ]
 
-UNIT_W, UNIT_L = 0.42, 4.0
+UNIT_W, UNIT_L = 0.42, 2.8
 ISLAND = dv.snap(3 * dv.END_STRIP + 2 * UNIT_L)
 SINGLE = dv.snap(2 * dv.END_STRIP + UNIT_L)
 GAP = 0.4                   # between islands, as between every unit's drain and its neighbour
-ARRAY = 1.6                 # left edge of the grid
+ARRAY = 8.8                 # left edge of the grid, which ends under the steering row
 VDD_STRAPS = (0.8, 30.5)    # met1 from the bottom rail to the rail above the grid
 INVERTERS = 16.0            # left edge of the inverter bank
 BANK = [(["trim0", "trim1"], ["trimb0", "trimb1"]), (["trim2", "trim3"], ["trimb2", "trimb3"]), (["trim4"], ["trimb4"])]
@@ -111,12 +111,25 @@ def draw(layout):
     p_level = dv.snap(above + RAIL)
     g_first = dv.snap(p_level + 0.84 + MARGIN)
     n_level = dv.snap(g_first + 9 * 0.5 + MARGIN)
-    steer_gates = ["trimb0", "trim0", "trim1", "trimb1", "trimb2", "trim2", "trim3", "trimb3", "trimb4", "trim4"]
-    steer_strips = ["outp", "src0", "outn", "src1", "outp", "src2", "outn", "src3", "outp", "src4", "outn"]
-    steer_width = dv.snap(2 * dv.END_STRIP + 9 * 0.34 + 10 * 0.15)
-    steer = dv.mos(cell, dv.snap(right - steer_width), n_level, "p", 0.42, 0.15, steer_gates, steer_strips,
-                   sides={net: "bottom" for net in steer_gates}, dummies=False)
-    straps = {net: steer.xs(net)[0] for net in ("src0", "src1", "src2", "src3", "src4")}
+    # Bits 3 and 4 carry 8 and 16 units, so their switches are wider and sit in
+    # islands of their own.
+    islands = [(0.42, ["trimb0", "trim0", "trim1", "trimb1", "trimb2", "trim2"],
+                ["outp", "src0", "outn", "src1", "outp", "src2", "outn"]),
+               (0.84, ["trim3", "trimb3"], ["outn", "src3", "outp"]),
+               (1.68, ["trimb4", "trim4"], ["outp", "src4", "outn"])]
+    widths = [dv.snap(2 * dv.END_STRIP + (len(gates) - 1) * 0.34 + len(gates) * 0.15) for _, gates, _ in islands]
+    x = dv.snap(right - sum(widths) - GAP * (len(islands) - 1))
+    steer = []
+    for (width, gates, strips), span in zip(islands, widths):
+        steer.append(dv.mos(cell, x, n_level, "p", width, 0.15, gates, strips,
+                            sides={net: "bottom" for net in gates}, dummies=False))
+        x = dv.snap(x + span + GAP)
+    steer_top = dv.snap(n_level + max(width for width, _, _ in islands))
+
+    def first(net):
+        return min(x for group in steer for x in group.xs(net))
+
+    straps = {net: first(net) for net in ("src0", "src1", "src2", "src3", "src4")}
 
     # Wide outer strips keep each drain column 0.4 from the gate tap beside it.
     x = INVERTERS
@@ -176,19 +189,21 @@ def draw(layout):
 
     # OUTPUT CHANNEL
     # Both tracks start at the first drain and run to the right edge, a track apart.
-    outputs = dv.Channel(cell, dv.snap(n_level + 0.42 + MARGIN), 3)
-    outputs.columns(steer, "outp")
-    outputs.columns(steer, "outn")
+    outputs = dv.Channel(cell, dv.snap(steer_top + MARGIN), 3)
+    for group in steer:
+        outputs.columns(group, "outp")
+        outputs.columns(group, "outn")
     for net in ("outp", "outn"):
-        outputs.reach(net, steer.xs("outp")[0])
+        outputs.reach(net, first("outp"))
         outputs.reach(net, WIDTH - 0.19)
     outputs.prefer = {"outp": 0, "outn": 2}
     outputs.route()
 
     # GATE CHANNEL
     gates = dv.Channel(cell, g_first, 10)
-    for net, gx in zip(steer_gates, steer.gate_x):
-        gates.gate(steer, net, gx)
+    for group, (_, nets, _) in zip(steer, islands):
+        for net, gx in zip(nets, group.gate_x):
+            gates.gate(group, net, gx)
     for group in p_groups + n_groups:
         for x, net, *_ in group.columns:
             if net.startswith("trimb"):
@@ -211,7 +226,7 @@ def draw(layout):
     # WELL
     well = dv.WELL + 0.1
     dv.rect(cell, "nwell", ARRAY - well, bottom[0] - well, right + well, p_level + 0.84 + well)
-    dv.rect(cell, "nwell", steer.box.left - well, p_level, right + well, n_level + 0.42 + well)
+    dv.rect(cell, "nwell", steer[0].box.left - well, p_level, right + well, steer_top + well)
 
     # PORTS
     for bit in range(5):

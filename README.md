@@ -122,7 +122,11 @@ substrate noise, crosstalk), not by thermal noise. The clock-to-output and
 rail figures come from link_post. The rail figure is the sampler buffer's own
 overshoot into the kit buffer's input.
 
-Three runs were recorded outside CI on the same design. At the crossings of
+Three runs were recorded outside CI. The crossings and the model records ran
+on the design of the CI run. The clock phase sweep ran before the trim DAC's
+unit and steering switches were resized (design failure notes), a change
+that moves the preamp output common mode by about 12 mV and leaves the rest
+of the data path as it was. At the crossings of
 the specification's ranges (doc/crossings.rst) every block works, and the
 misses (the termination's span with res high or low against temperature, the
 kick residue at ss, 1.62 V, 100 C, the offset at the ff crossings) stand in

@@ -193,7 +193,8 @@ rising 1.7 ns after the start of a bit at the driver input. A sweep of the
 whole link at each corner (`make phase-window`, extracted receiver) from
 0.8 to 1.8 ns in 100 ps steps, one bit period, gave no bit error at any phase
 and corner, so the error-free window is the whole bit at the sweep's 100 ps
-resolution. An estimate from the zero crossings of the receiver input and the
+resolution. The sweep ran before the trim DAC's unit and steering switches
+were resized, which moved the preamp output common mode by about 12 mV. An estimate from the zero crossings of the receiver input and the
 preamp's pole puts the data crossing at the samplers 319 to 681 ps from the
 sampling edges at 1.7 ns at every corner (doc/phase_window.rst).
 
