@@ -25,15 +25,15 @@ What the table shows
   centred for the three corners covers. The trim procedure still reaches the
   flat code that the driver's resistance asks for (codes 5 to 22), so the link
   is not affected. The largest step at ss, 0 C, res low is 4.02% against 4%.
-- The samplers' reset kick leaves 6.4 and 6.9 mV at the other sampler's edge
+- The samplers' reset kick leaves 6.1 and 5.5 mV at the other sampler's edge
   at ss, 1.62 V, 100 C, over the 5 mV of the project's row kick_residue, where
-  the preamp's loads are highest and its bandwidth lowest (0.72 GHz). That is
-  about 2 mV input-referred at a gain of 3.4, and the samplers still decide
+  the preamp's loads are highest and its bandwidth lowest (0.70 GHz). That is
+  under 2 mV input-referred at a gain of 3.4, and the samplers still decide
   within 580 ps from the preamp. The first drawn sampler stopped deciding at
   this crossing (design failure notes), and the crossing is now the project's
   row sampler_clk_q_slow_hot.
 - The calibrated offset of the 5 samples exceeds 5 mV at both ff crossings
-  (5.99 and 6.85 mV), as at ff_hot (signoff/pending).
+  (5.50 and 5.43 mV), as at ff_hot (signoff/pending).
 - The preamp output common mode is 473 mV at ff, 1.98 V, 100 C, res high,
   against the 450 mV of the project's row. The pair margin there is still
   158 mV against the 100 mV row, which is the headroom that the common-mode
