@@ -168,8 +168,8 @@ they say otherwise.
        starts. The project's row kick_residue bounds what is left at the
        other sampler's edge, and sampler_clk_q_from_preamp drives one
        clock-to-output case from the real preamp.
-     - ``kick`` on the extracted rx_top: 0.11, 3.12 and 0.53 mV residue,
-       and 314 to 576 ps clock-to-output, at tt, ss_cold and ff_hot.
+     - ``kick`` on the extracted rx_top: 0.24, 2.46 and 0.44 mV residue,
+       and 313 to 575 ps clock-to-output, at tt, ss_cold and ff_hot.
    * - DR13
      - A gain window of 4 to 6 can't hold at three corners with a tail fixed
        by ibias.
@@ -177,8 +177,8 @@ they say otherwise.
      - No upper bound. The gain of 4 at ff_hot proved out of reach for one
        stage (design failure notes, "Preamp gain of 4 not reached at
        ff_hot"), so the offset budget leans on the sampler.
-     - ``preamp_op`` on the extracted rx_top: gain 3.54, 3.98 and 2.79, and
-       bandwidth 0.95, 0.80 and 1.08 GHz at tt, ss_cold and ff_hot. The gain
+     - ``preamp_op`` on the extracted rx_top: gain 3.53, 3.97 and 2.74, and
+       bandwidth 0.91, 0.77 and 1.03 GHz at tt, ss_cold and ff_hot. The gain
        of 4 and the project's row preamp_bandwidth are listed in
        signoff/pending.
    * - DR14
@@ -202,10 +202,12 @@ they say otherwise.
      - high
      - Evaluation-window clock buffer, wider cross-coupled devices, a longer
        input pair and a re-centred preamp (design failure notes, "Calibrated
-       offset above 5 mV at ff_hot"). The trim range stays wider than the
-       largest raw offset at every corner, since no calibration code reaches
-       either end of the array.
-     - ``offset``, 20 samples at each corner: worst 4.32, 2.59 and 10.42 mV at tt, ss_cold and ff_hot. At tt and ss_cold the searches stay within codes 7 to 20. At ff_hot 7 of 20 samples exceed 5 mV, and in sample 12 the d0 search ended at code 0, so the trim range did not cover that sampler's -15.3 mV: the drawn samplers' own offset is about twice that at tt there. The row stays in
+       offset above 5 mV at ff_hot"). A longer DAC unit and wider switches
+       for bits 3 and 4 keep the trim range wider than the largest raw offset
+       at every corner and the DAC monotonic (design failure notes, "Trim
+       range short of the largest raw offset at ff_hot" and "Trim DAC not
+       monotonic at ss, 0 C").
+     - ``offset``, 20 samples at each corner: worst 3.91, 2.72 and 5.47 mV at tt, ss_cold and ff_hot. The searches stay within codes 9 to 22 at tt and ss_cold and 5 to 23 at ff_hot, with raw offsets up to 12.6 mV against about 22 mV of range there. At ff_hot 6 of 20 samples exceed 5 mV, since the drawn samplers' own offset is about twice that at tt and half the difference of the two samplers remains. The row stays in
        signoff/pending at ff_hot after three recorded attempts.
    * - F2
      - The samplers kicked the shared preamp outputs by about 100 mV at each
@@ -214,11 +216,11 @@ they say otherwise.
      - high
      - rx_clkbuf gives each sampler a fixed evaluation window, so its reset
        kick lands and decays long before the other sampler's edge (DR12).
-     - ``kick`` on the extracted rx_top: 0.11, 3.12 and 0.53 mV residue, and 314 to 576 ps from the preamp, at tt, ss_cold and ff_hot. ``link`` prints the
+     - ``kick`` on the extracted rx_top: 0.24, 2.46 and 0.44 mV residue, and 313 to 575 ps from the preamp, at tt, ss_cold and ff_hot. ``link`` prints the
        spread of clock-to-output over every decision after calibration, at
-       VTX 0.36 V with the clock phase at 1.7 ns: 435 to 515 ps at ss_cold
-       (308 to 358 ps at tt, 248 to 358 ps at ff_hot) in the CI run of
-       commit e2bd8b1.
+       VTX 0.36 V with the clock phase at 1.7 ns: 437 to 518 ps at ss_cold
+       (309 to 358 ps at tt, 248 to 289 ps at ff_hot) in the CI run of
+       commit 7500375.
    * - F3
      - The link deck took its termination code from a table keyed on VDD,
        which goes stale once the layout or VTX moves the termination.

@@ -215,9 +215,9 @@ Calibrated offset above 5 mV at ff_hot
      ff_hot and was no faster once the window was set.
 
 - Status: the third design is kept, because it meets the sampler's
-  clock-to-output on the drawn cells. Drawn and extracted, it gives 4.32,
-  2.59 and 10.42 mV worst at tt, ss_cold and ff_hot (the README's CI run, 20
-  samples a corner). From the difference of the two samplers' raw thresholds,
+  clock-to-output on the drawn cells. Drawn and extracted, with the trim DAC
+  of the last two entries, it gives 3.91, 2.72 and 5.47 mV worst at tt,
+  ss_cold and ff_hot (the README's CI run, 20 samples a corner). From the difference of the two samplers' raw thresholds,
   the samplers' own offset is 2.4 mV (one sigma, input-referred) at tt and
   5.7 mV at ff_hot, so the drawn samplers lose more at ff_hot than the preamp gain
   explains. In the worst sample the d0 search ended at code 0, so the trim
@@ -287,7 +287,8 @@ Preamp bandwidth under 1 GHz once extracted
   Reaching both the gain and the bandwidth needs more gm for the same
   capacitance, a wider pair at a higher tail current with lower loads, which
   doubles the preamp's layout. preamp_bandwidth stays in signoff/pending with
-  0.80 GHz at ss_cold.
+  0.77 GHz at ss_cold in the README's CI run, after the trim DAC's wider
+  switches (entry "Trim DAC not monotonic at ss, 0 C").
 
 Samplers stopped deciding at ss, 1.62 V, 100 C
 ----------------------------------------------
