@@ -405,18 +405,19 @@ Trim range short of the largest raw offset at ff_hot
 Trim DAC not monotonic at ss, 0 C
 ---------------------------------
 
-- Seen: after the unit change above, the model bench at ss_cold printed that
-  the trim DAC is not monotonic. With the input shorted, code 15 gave a
-  preamp output difference of +0.23 mV and code 16 gave -0.23 mV, against
-  about 4.2 mV a code elsewhere. In ``offset`` at ss_cold every search that
-  ran below code 16 ended 1.5 to 3 codes low, and the worst sample rose to
-  3.51 mV.
+- Seen: after the unit change above, the trim DAC table of the model bench
+  at ss_cold (``make model-records``) was not monotonic. With the input
+  shorted, code 15 gave a preamp output difference of +0.23 mV and code 16
+  gave -0.23 mV, against about 4.2 mV a code elsewhere. In ``offset`` at
+  ss_cold every search that ran below code 16 ended about 1.5 to 3 codes
+  below what the raw offset asked for at an estimated 1.2 mV a code, and the
+  worst sample rose to 3.51 mV.
 - Cause: each bit's current passes one minimum steering switch
   (w=0.42 l=0.15). At ss, 0 C that switch needs about 1.3 V of gate drive to
   carry the 16 units of bit 4, which leaves the unit sources 0.3 V, so they
   leave saturation and bit 4 gives less than bits 0 to 3 together. The unit
-  at l=4 carried less current and was just monotonic (1.65 mV for the step
-  from code 15 to 16).
+  at l=4 carried less current and was just monotonic (1.65 mV at the preamp
+  output for the step from code 15 to 16, in the same sweep).
 - Fix: steering switches of w=0.84 for bit 3 and w=1.68 for bit 4, in
   islands of their own in the steering row. A DC sweep of the codes on the
   extracted rx_top at ss_cold (the DAC part of benches/model_rx.sp, run
