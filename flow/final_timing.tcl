@@ -5,11 +5,13 @@ source $::env(CAL_SDC_FILE)
 read_spef $::env(CAL_SPEF)
 
 # EXCEPTION AND CONSTRAINT CHECKS
-# The 28 register bits that load on step, each with its own hold mux.
+# The 33 register bits that load on a step enable, each with its own hold
+# mux, and the 7 that load on capture.
 set registers [llength $step_registers]
 set muxes [llength $next_state]
-if {$registers != 28 || $muxes != 28} {
-    error "step multicycle names $registers registers and $muxes mux pins, 28 of each expected"
+set captures [llength $capture_registers]
+if {$registers != 33 || $muxes != 33 || $captures != 7} {
+    error "multicycles name $registers step registers, $muxes mux pins and $captures capture registers, 33, 33 and 7 expected"
 }
 if {![check_setup -verbose]} {
     error "check_setup found unconstrained or unclocked paths"

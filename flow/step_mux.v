@@ -1,4 +1,4 @@
-// Hold mux of a register that loads on step, with step on the fast select input.
+// Hold mux of a register that loads on an enable, with the enable on the fast select input.
 (* techmap_celltype = "$_MUX_" *)
 module step_hold (
     input  A,

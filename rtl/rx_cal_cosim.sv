@@ -3,7 +3,7 @@
 
 module rx_cal_cosim (
     input  logic [4:0]  pins_in,  // clk, rst_n, cal_req, d0, d1
-    output logic [16:0] pins_out  // trim[4:0], cal_short, cal_done, code0[4:0], code1[4:0]
+    output logic [27:0] pins_out  // trim, strim0, strim1, cal_short, cal_done, cal_fail, code0, code1
 );
 
   rx_cal cal (
@@ -12,9 +12,12 @@ module rx_cal_cosim (
       .cal_req  (pins_in[2]),
       .d0       (pins_in[1]),
       .d1       (pins_in[0]),
-      .trim     (pins_out[16:12]),
-      .cal_short(pins_out[11]),
-      .cal_done (pins_out[10])
+      .trim     (pins_out[27:23]),
+      .strim0   (pins_out[22:18]),
+      .strim1   (pins_out[17:13]),
+      .cal_short(pins_out[12]),
+      .cal_done (pins_out[11]),
+      .cal_fail (pins_out[10])
   );
 
   // SEARCH CODES
@@ -24,7 +27,7 @@ module rx_cal_cosim (
 
   always_ff @(posedge pins_in[4] or negedge pins_in[3])
     if (!pins_in[3]) code1 <= '0;
-    else if (cal.step && cal.second && cal.slot == 3'(cal.LAST_SLOT) && cal.trial[0])
+    else if (cal.step_preamp && cal.state == cal.PREAMP1 && cal.slot == cal.VOTE_LAST && cal.last_bit)
       code1 <= cal.kept;
 
   assign pins_out[9:5] = cal.code0;

@@ -7,22 +7,25 @@ module cal_reset;
   localparam int RELEASE_CYCLES = 64;
 
   logic clk = 1'bx, rst_n = 1'bx, cal_req = 1'bx, d0 = 1'bx, d1 = 1'bx;
-  logic [4:0] trim;
-  logic cal_short, cal_done;
+  localparam int OUTPUTS = 18;
+
+  logic [4:0] trim, strim0, strim1;
+  logic cal_short, cal_done, cal_fail;
 
   rx_cal dut (.*);
 
   // CHECKS
-  logic [6:0] ever_unknown = '0;  // trim[4:0], cal_short, cal_done
+  logic [OUTPUTS-1:0] ever_unknown = '0;  // trim, strim0, strim1, cal_short, cal_done, cal_fail
   int checks = 0;
 
   task automatic check(input string where);
-    logic [6:0] outputs, unknown;
-    outputs = {trim, cal_short, cal_done};
-    for (int i = 0; i < 7; i++) unknown[i] = outputs[i] === 1'bx || outputs[i] === 1'bz;
+    logic [OUTPUTS-1:0] outputs, unknown;
+    outputs = {trim, strim0, strim1, cal_short, cal_done, cal_fail};
+    for (int i = 0; i < OUTPUTS; i++) unknown[i] = outputs[i] === 1'bx || outputs[i] === 1'bz;
     checks++;
     if (unknown != 0)
-      $display("UNKNOWN %s: trim %b, cal_short %b, cal_done %b", where, trim, cal_short, cal_done);
+      $display("UNKNOWN %s: trim %b, strim0 %b, strim1 %b, cal_short %b, cal_done %b, cal_fail %b", where, trim, strim0,
+               strim1, cal_short, cal_done, cal_fail);
     ever_unknown |= unknown;
   endtask
 
