@@ -20,8 +20,8 @@ XRsp sp rxp sky130_fd_pr__res_generic_po w=2 l=4.3
 XRsn sn rxn sky130_fd_pr__res_generic_po w=2 l=4.3
 
 * CONTROLS
-* termination at code 16; the clocks start low, with both samplers in reset,
-* and run only in the transient
+* termination and both sampler trims at code 16; the clocks start low, with
+* both samplers in reset, and run only in the transient
 vterm4 term4 0 {vdd}
 vterm3 term3 0 0
 vterm2 term2 0 0
@@ -33,12 +33,14 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vcal cal_short 0 {vdd}
+.include $ROOT/benches/sampler_trims_mid.sp
 vclk clks 0 0
 vclkb clkbs 0 0
 XRck clks clk sky130_fd_pr__res_generic_po w=1 l=2
 XRckb clkbs clkb sky130_fd_pr__res_generic_po w=1 l=2
 
-xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 cal_short d0 d1 vdd vss rx_top
+xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0
++ strim0_4 strim0_3 strim0_2 strim0_1 strim0_0 strim1_4 strim1_3 strim1_2 strim1_1 strim1_0 cal_short d0 d1 vdd vss rx_top
 * each output drives a kit cell's input, as in the link
 xl0 d0 vss vss vdd vdd q0 sky130_fd_sc_hd__buf_1
 xl1 d1 vss vss vdd vdd q1 sky130_fd_sc_hd__buf_1

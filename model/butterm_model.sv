@@ -24,19 +24,24 @@ module butterm_model #(
     input  real        dac_mv          [0:31],
     input  real        threshold0_mv,
     input  real        threshold1_mv,
+    input  real        strim0_mv       [0:31],
+    input  real        strim1_mv       [0:31],
     input  real        clk_q0_ps,
     input  real        clk_q1_ps,
     input  real        regen_ps,
     output logic       d0,
     output logic       d1,
     output logic       cal_done,
+    output logic       cal_fail,
     output logic [4:0] trim,
+    output logic [4:0] strim0,
+    output logic [4:0] strim1,
     output real        v_rx
 );
 
   localparam real Z0_OHM = 29.9;
 
-  real  v_src, r_s, r_l, v_line, v_dac, v_out;
+  real  v_src, r_s, r_l, v_line, v_dac, v_out, v_trim0, v_trim1;
   logic cal_short;
 
   // TRANSMITTER AND LINE
@@ -88,6 +93,18 @@ module butterm_model #(
       .v_out
   );
 
+  rx_sampler_trim_model sampler_trim0 (
+      .code(strim0),
+      .trim_mv(strim0_mv),
+      .v_trim(v_trim0)
+  );
+
+  rx_sampler_trim_model sampler_trim1 (
+      .code(strim1),
+      .trim_mv(strim1_mv),
+      .v_trim(v_trim1)
+  );
+
   rx_sampler_model sampler0 (
       .clk,
       .v_out,
@@ -96,6 +113,7 @@ module butterm_model #(
       .threshold_mv(threshold0_mv),
       .clk_q_ps(clk_q0_ps),
       .regen_ps,
+      .v_trim(v_trim0),
       .q(d0)
   );
 
@@ -107,6 +125,7 @@ module butterm_model #(
       .threshold_mv(threshold1_mv),
       .clk_q_ps(clk_q1_ps),
       .regen_ps,
+      .v_trim(v_trim1),
       .q(d1)
   );
 
@@ -117,8 +136,11 @@ module butterm_model #(
       .d0,
       .d1,
       .trim,
+      .strim0,
+      .strim1,
       .cal_short,
-      .cal_done
+      .cal_done,
+      .cal_fail
   );
 
   // The noise term is input-referred and enters at the decisions. The

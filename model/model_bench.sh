@@ -44,6 +44,16 @@ run_deck preamp_op
 write_deck "$root/benches/model_rx.sp" model_rx.sp
 run_deck model_rx
 
+# SAMPLER TRIMS
+# each sampler's threshold at every trim code, at the preamp's own output
+# common mode
+out_cm=$(awk '$1 == "out_cm_mv" && $2 == "=" { printf "%.4f", $3 / 1000 }' preamp_op.log)
+[ -n "$out_cm" ] || { echo "preamp_op deck printed no output common mode" >&2; exit 1; }
+write_deck "$root/benches/sampler_trim.sp" sampler_trim.sp
+sed -i "s/^\.param vcm = .*/.param vcm = $out_cm/" sampler_trim.sp
+run_deck sampler_trim
+grep -E '^strim(0|1)?_(step|range)' sampler_trim.log || { echo "sampler_trim deck printed no trim figures" >&2; exit 1; }
+
 # the clock phase of the decks as written, in ns for the model; an override
 # from signoff comes with its SPICE suffix
 clkphase=$(sed -n 's/^\.param clkphase = *//p' model_rx.sp)
@@ -57,17 +67,20 @@ esac
 python3 -m butterm.model_bench params --step-log step.log --steps step.txt step_code_0 step_code_31 \
   --matched-step step_matched.txt --matched-log step_matched.log \
   --rx-log model_rx.log --thresholds thresholds.txt --preamp-log preamp_op.log \
-  --sampler-logs sampler10.log sampler40.log --noise-log noise.log --vdd "$vdd" --vtx "$vtx" --clkphase-ns "$clkphase" \
-  --out params.txt > params.log
-grep -E '^(r_s_ohm|term_code|flight_ns|rise_ns|tail_ns|line_fit_rms_mv|preamp_gain|preamp_pole_ghz|threshold[01]_(mv|strays)|clk_q[01]_ps|regen_ps|noise_uv|dac_mv_(0|31)) = ' params.log
+  --sampler-logs sampler10.log sampler40.log --noise-log noise.log --sampler-trim-log sampler_trim.log \
+  --vdd "$vdd" --vtx "$vtx" --clkphase-ns "$clkphase" --out params.txt > params.log
+grep -E '^(r_s_ohm|term_code|flight_ns|rise_ns|tail_ns|line_fit_rms_mv|preamp_gain|preamp_pole_ghz|threshold[01]_(mv|strays)|clk_q[01]_ps|regen_ps|noise_uv|dac_mv_(0|31)|dac_step_(min|max)_mv|strim[01]_mv_(0|31)) = ' params.log
 
-# TRANSISTOR EYE
+# IMAGES
+# the co-simulated rx_cal of the transistor run and the model, both brought
+# up to date with the sources
+make -s -C "$root" rx_cal model-image > make.log 2>&1 || { cat make.log >&2; echo "rx_cal or the model does not compile" >&2; exit 1; }
+
+# TRANSISTOR EYE AND SEARCH CODES
 write_deck "$root/benches/model_eye.sp" model_eye.sp "$code"
 run_deck model_eye
 
 # MODEL
-# the image of mk/model.mk, brought up to date with the sources
-make -s -C "$root" model-image > make.log 2>&1 || { cat make.log >&2; echo "the model does not compile" >&2; exit 1; }
 image=$root/build/model/model.vvp
 vvp -n "$image" +params=params.txt +mode=link +bits=300 +out=model > model_link.log
 vvp -n "$image" +params=params.txt +mode=step +out=model_step > model_step.log
@@ -75,9 +88,10 @@ vvp -n "$image" +params=params.txt +mode=calsweep +out=model_sweep > model_sweep
 for log in model_link model_step model_sweep; do
   if grep -Eq '^(FATAL|ERROR)|[Ee]rror' "$log.log"; then echo "model run $log failed" >&2; exit 1; fi
 done
-grep -E '^(cal_done_ns|cal_code|code0|code1|offset0_mv|offset1_mv|cal_mv) = ' model_link.log
-grep -E '^cal_sweep_mv = ' model_sweep.log
+grep -E '^(cal_done_ns|cal_code|code0|code1|strim0|strim1|cal_fail|offset0_mv|offset1_mv|cal_mv) = ' model_link.log
+grep -E '^cal_sweep_(mv|fails|runs) = ' model_sweep.log
 
 # MODEL AGAINST TRANSISTORS
 python3 -m butterm.model_bench compare --transistor-eye eye.txt --model-rx model.rx.txt \
-  --model-bits model.bits.txt --model-lead-in 16 --model-step model_step.rx.txt
+  --model-bits model.bits.txt --model-lead-in 16 --model-step model_step.rx.txt \
+  --model-link-log model_link.log --transistor-log model_eye.log

@@ -98,6 +98,8 @@ package model_params;
     for (int code = 0; code < 32; code++) begin
       missing += require($sformatf("r_term_ohm_%0d", code));
       missing += require($sformatf("dac_mv_%0d", code));
+      missing += require($sformatf("strim0_mv_%0d", code));
+      missing += require($sformatf("strim1_mv_%0d", code));
     end
     if (missing > 0) $fatal(1, "%s: %0d required names missing", path, missing);
   endfunction

@@ -21,15 +21,16 @@ module model_tb;
   // CORNER
   real vtx, r_s_ohm, r_term_ohm[0:31], flight_ns, rise_ns, tail_ns;
   real preamp_gain, preamp_pole_ghz, dac_mv[0:31];
-  real threshold0_mv, threshold1_mv, clk_q0_ps, clk_q1_ps, regen_ps, clkphase_ns;
+  real threshold0_mv, threshold1_mv, strim0_mv[0:31], strim1_mv[0:31];
+  real clk_q0_ps, clk_q1_ps, regen_ps, clkphase_ns;
 
   // STIMULUS AND MODEL
   logic clk = 1'b0, clkb = 1'b1, rst_n = 1'b0, cal_req = 1'b0, data = 1'b0, matched = 1'b0;
   logic [4:0] term_code = 5'd0;
   real noise_v = 0.0;
 
-  logic d0, d1, cal_done;
-  logic [4:0] trim;
+  logic d0, d1, cal_done, cal_fail;
+  logic [4:0] trim, strim0, strim1;
   real v_rx;
 
   butterm_model #(.STEP_NS(STEP_NS)) model (.*);
@@ -49,7 +50,8 @@ module model_tb;
   logic [4:0] code1 = '0;
 
   always @(posedge clk)
-    if (model.cal.step && model.cal.second && model.cal.slot == 3'(model.cal.LAST_SLOT) && model.cal.trial[0])
+    if (model.cal.step_preamp && model.cal.state == model.cal.PREAMP1 && model.cal.slot == model.cal.VOTE_LAST &&
+        model.cal.last_bit)
       code1 <= model.cal.kept;
 
   // CALIBRATION WATCHDOG
@@ -132,8 +134,17 @@ module model_tb;
   endfunction
 
   // FIGURES
-  function automatic real residual_mv(input real threshold_mv);
-    return threshold_mv - dac_mv[trim];
+  // input-referred offset that a sampler keeps after the preamp DAC and its own trim
+  function automatic real residual_mv(input real threshold_mv, input real sampler_trim_mv);
+    return threshold_mv - dac_mv[trim] - sampler_trim_mv / preamp_gain;
+  endfunction
+
+  function automatic real residual0_mv();
+    return residual_mv(threshold0_mv, strim0_mv[strim0]);
+  endfunction
+
+  function automatic real residual1_mv();
+    return residual_mv(threshold1_mv, strim1_mv[strim1]);
   endfunction
 
   function automatic real magnitude(input real value);
@@ -164,12 +175,15 @@ module model_tb;
     $fclose(rx_file);
     $fclose(bits_file);
 
-    offset0_mv = residual_mv(threshold0_mv);
-    offset1_mv = residual_mv(threshold1_mv);
+    offset0_mv = residual0_mv();
+    offset1_mv = residual1_mv();
     $display("cal_done_ns = %.3f", done_ns);
     $display("cal_code = %0d", trim);
     $display("code0 = %0d", model.cal.code0);
     $display("code1 = %0d", code1);
+    $display("strim0 = %0d", strim0);
+    $display("strim1 = %0d", strim1);
+    $display("cal_fail = %0d", cal_fail);
     $display("offset0_mv = %.3f", offset0_mv);
     $display("offset1_mv = %.3f", offset1_mv);
     $display("cal_mv = %.3f", magnitude(offset0_mv) > magnitude(offset1_mv) ? magnitude(offset0_mv) : magnitude(offset1_mv));
@@ -190,27 +204,42 @@ module model_tb;
     $fclose(rx_file);
   endtask
 
+  // Each sampler's threshold is swept over RAW_MV either side and the
+  // difference of the two over APART_MV either side, within that square. The
+  // bounds cover the extracted offset runs of the CI run on 7500375: raw
+  // offsets up to 12.6 mV at ff_hot, and twice the samplers' 5.7 mV sigma there.
   task automatic run_calsweep();
-    real half_mv = (threshold0_mv - threshold1_mv) / 2.0;
+    localparam real RAW_MV = 13.0;
+    localparam real APART_MV = 11.4;
+    localparam int RAW_STEPS = 26;
+    localparam int APART_STEPS = 6;
     real offset0_mv, offset1_mv, worst_mv = 0.0;
+    int calibrations = 0, failed = 0;
 
-    $display("* sweep x_mv code offset0_mv offset1_mv");
-    for (int x_mv = -15; x_mv <= 15; x_mv++) begin
-      threshold0_mv = x_mv + half_mv;
-      threshold1_mv = x_mv - half_mv;
-      rst_n = 1'b0;
-      #(RESET_NS) rst_n = 1'b1;
-      #(RESET_NS) cal_req = 1'b1;
-      await_cal_done(1'b1);
-      offset0_mv = residual_mv(threshold0_mv);
-      offset1_mv = residual_mv(threshold1_mv);
-      $display("* sweep %0d %0d %.3f %.3f", x_mv, trim, offset0_mv, offset1_mv);
-      if (magnitude(offset0_mv) > worst_mv) worst_mv = magnitude(offset0_mv);
-      if (magnitude(offset1_mv) > worst_mv) worst_mv = magnitude(offset1_mv);
-      cal_req = 1'b0;
-      await_cal_done(1'b0);
-    end
+    $display("* sweep threshold0_mv threshold1_mv trim strim0 strim1 cal_fail offset0_mv offset1_mv");
+    for (int raw = 0; raw <= RAW_STEPS; raw++)
+      for (int apart = 0; apart <= APART_STEPS; apart++) begin
+        threshold0_mv = -RAW_MV + 2.0 * RAW_MV * raw / RAW_STEPS;
+        threshold1_mv = threshold0_mv + APART_MV - 2.0 * APART_MV * apart / APART_STEPS;
+        if (magnitude(threshold1_mv) > RAW_MV + 1e-9) continue;
+        rst_n = 1'b0;
+        #(RESET_NS) rst_n = 1'b1;
+        #(RESET_NS) cal_req = 1'b1;
+        await_cal_done(1'b1);
+        offset0_mv = residual0_mv();
+        offset1_mv = residual1_mv();
+        $display("* sweep %.2f %.2f %0d %0d %0d %0d %.3f %.3f", threshold0_mv, threshold1_mv, trim, strim0, strim1,
+                 cal_fail, offset0_mv, offset1_mv);
+        calibrations++;
+        if (cal_fail) failed++;
+        if (magnitude(offset0_mv) > worst_mv) worst_mv = magnitude(offset0_mv);
+        if (magnitude(offset1_mv) > worst_mv) worst_mv = magnitude(offset1_mv);
+        cal_req = 1'b0;
+        await_cal_done(1'b0);
+      end
     $display("cal_sweep_mv = %.3f", worst_mv);
+    $display("cal_sweep_fails = %0d", failed);
+    $display("cal_sweep_runs = %0d", calibrations);
   endtask
 
   // MAIN
@@ -244,6 +273,8 @@ module model_tb;
     for (int c = 0; c < 32; c++) begin
       r_term_ohm[c] = get($sformatf("r_term_ohm_%0d", c));
       dac_mv[c] = get($sformatf("dac_mv_%0d", c));
+      strim0_mv[c] = get($sformatf("strim0_mv_%0d", c));
+      strim1_mv[c] = get($sformatf("strim1_mv_%0d", c));
     end
 
     if (code < 0) code = get_code("term_code");

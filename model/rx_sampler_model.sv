@@ -6,9 +6,10 @@ module rx_sampler_model (
     input  real  v_out,         // preamp output
     input  real  noise,         // input-referred, V
     input  real  gain,          // of the preamp
-    input  real  threshold_mv,  // input-referred, at trim code 16
+    input  real  threshold_mv,  // input-referred, with every trim at code 16
     input  real  clk_q_ps,      // at 10 mV at the sampler input
     input  real  regen_ps,
+    input  real  v_trim = 0.0,  // own offset trim, sampler-referred, V
     output logic q
 );
 
@@ -26,8 +27,8 @@ module rx_sampler_model (
     real v_in, delta;
 
     v_in = v_out / gain + noise;
-    delta = gain * (v_in - threshold_mv * 1e-3);
-    decision = v_in > threshold_mv * 1e-3;
+    delta = gain * (v_in - threshold_mv * 1e-3) + v_trim;
+    decision = delta > 0.0;
 
     clk_q_now_ps = CLK_Q_LIMIT_PS;
     if (delta != 0.0) clk_q_now_ps = clk_q_ps + regen_ps * $ln(10e-3 / (delta > 0.0 ? delta : -delta));

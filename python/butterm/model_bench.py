@@ -135,6 +135,28 @@ def thresholds(waves, vdd, clock_period=2e-9):
     return found[0], found[1], strays[0], strays[1]
 
 
+# TRIMS
+def adjacent_steps(table):
+    """Smallest and largest change from each code to the next; a monotonic trim has both above zero."""
+    steps = np.diff(np.asarray(table, dtype=float))
+    if len(steps) == 0 or not np.all(np.isfinite(steps)):
+        raise MeasurementError("a trim table needs at least two finite codes")
+    return float(steps.min()), float(steps.max())
+
+
+def sampler_trim_tables(figures, source):
+    """Each sampler's trim as the equivalent input that a code adds, relative to code 16.
+
+    The sampler trim deck prints each sampler's threshold at every code, which
+    a code that adds an input of x lowers by x.
+    """
+    tables = []
+    for sampler in (0, 1):
+        found = [need(figures, f"strim{sampler}_threshold_mv_{c}", source) for c in range(CODES)]
+        tables.append([found[16] - value for value in found])
+    return tables
+
+
 # PARAMETERS
 def parameters(args):
     step = read_figures(args.step_log)
@@ -161,8 +183,10 @@ def parameters(args):
     # trim DAC, input-referred and relative to code 16
     output = [need(rx, f"dac_out_mv_{c}", args.rx_log) for c in range(CODES)]
     dac = [(value - output[16]) / gain for value in output]  # mV
-    if any(later <= earlier for earlier, later in zip(dac, dac[1:])):
-        print("* the trim DAC is not monotonic", file=sys.stderr)
+    dac_step_min, dac_step_max = adjacent_steps(dac)
+
+    # sampler trims, sampler-referred and relative to code 16
+    sampler_trims = sampler_trim_tables(read_figures(args.sampler_trim_log), args.sampler_trim_log)
 
     # Thresholds at the ramp's code, referred to code 16: a code that adds
     # dac[c] at the input moves each threshold down by as much.
@@ -184,6 +208,9 @@ def parameters(args):
                    "tail_ns": tail * 1e9, "line_fit_rms_mv": rms * 1e3,
                    "preamp_gain": gain, "preamp_pole_ghz": pole})
     values.update({f"dac_mv_{c}": dac[c] for c in range(CODES)})
+    values.update({"dac_step_min_mv": dac_step_min, "dac_step_max_mv": dac_step_max})
+    for sampler, table in enumerate(sampler_trims):
+        values.update({f"strim{sampler}_mv_{c}": table[c] for c in range(CODES)})
     values.update({"threshold0_mv": threshold0 * 1e3, "threshold1_mv": threshold1 * 1e3,
                    "threshold0_strays": stray0, "threshold1_strays": stray1,
                    "clk_q0_ps": clk_q[0], "clk_q1_ps": clk_q[1], "regen_ps": max(regen, 0.0),
@@ -235,6 +262,22 @@ def step_flatness(time, received, step_time):
     return 100 * np.max(np.abs(change[window] - full)) / full, full
 
 
+def search_codes(figures, source, names=("code0", "code1")):
+    """Calibration codes as whole codes from 0 to 31, by default those of the preamp DAC's d0 and d1 searches."""
+    codes = []
+    for name in names:
+        value = need(figures, name, source)
+        if value != round(value) or not 0 <= value < CODES:
+            raise MeasurementError(f"{source}: {name} = {value:g} is not a code from 0 to 31")
+        codes.append(int(round(value)))
+    return codes
+
+
+def search_code_difference(model, transistor):
+    """Largest difference between the model's codes and the transistors', in codes."""
+    return max(abs(m - t) for m, t in zip(model, transistor))
+
+
 def compare(args):
     transistor = read_waves(args.transistor_eye, columns=("time", "rxp", "rxn"), min_points=100)
     height, bits = record_eye(transistor["time"], transistor["rxp"] - transistor["rxn"], args.lead_in)
@@ -245,6 +288,18 @@ def compare(args):
                "eye_mv": model_height * 1e3,
                "eye_error_pct": 100 * abs(model_height - height) / height,
                "errors": errors, "bits": decisions}
+    if args.model_link_log:
+        model_run = read_figures(args.model_link_log)
+        transistor_run = read_figures(args.transistor_log)
+        model_codes = search_codes(model_run, args.model_link_log)
+        transistor_codes = search_codes(transistor_run, args.transistor_log)
+        model_trims = search_codes(model_run, args.model_link_log, ("strim0", "strim1"))
+        transistor_trims = search_codes(transistor_run, args.transistor_log, ("strim0", "strim1"))
+        figures.update({"transistor_code0": transistor_codes[0], "transistor_code1": transistor_codes[1],
+                        "search_code_diff": search_code_difference(model_codes, transistor_codes),
+                        "transistor_strim0": transistor_trims[0], "transistor_strim1": transistor_trims[1],
+                        "strim_code_diff": search_code_difference(model_trims, transistor_trims),
+                        "transistor_cal_fail": need(transistor_run, "cal_fail", args.transistor_log)})
     if args.model_step:
         step = read_waves(args.model_step, columns=("time", "vrx"), min_points=100)
         flatness, full = step_flatness(step["time"], step["vrx"], args.step_time_ns * 1e-9)
@@ -266,6 +321,7 @@ def parse_args(argv):
     params.add_argument("--preamp-log", required=True)
     params.add_argument("--sampler-logs", nargs=2, required=True, help="at 10 mV and at 40 mV")
     params.add_argument("--noise-log", required=True, help="the noise deck's estimate")
+    params.add_argument("--sampler-trim-log", required=True, help="the sampler trim deck's thresholds")
     params.add_argument("--vdd", type=float, required=True)
     params.add_argument("--vtx", type=float, required=True)
     params.add_argument("--clkphase-ns", type=float, required=True)
@@ -277,6 +333,8 @@ def parse_args(argv):
     figures.add_argument("--model-rx", required=True)
     figures.add_argument("--model-bits", required=True)
     figures.add_argument("--model-lead-in", type=int, required=True)
+    figures.add_argument("--model-link-log", help="the model's link run, with its search codes")
+    figures.add_argument("--transistor-log", help="the transistor eye run, with its search codes")
     figures.add_argument("--model-step")
     figures.add_argument("--step-time-ns", type=float, default=50.5)
     return parser.parse_args(argv)
@@ -284,6 +342,9 @@ def parse_args(argv):
 
 def main(argv=None):
     args = parse_args(argv)
+    if args.command == "compare" and bool(args.model_link_log) != bool(args.transistor_log):
+        print("model_bench: --model-link-log and --transistor-log go together", file=sys.stderr)
+        return 2
     try:
         if args.command == "params":
             values = parameters(args)
