@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/receiver.toml signoff/butterm.toml
 GENERATED := benches/line15mm.sp benches/prbs7_1g.sp benches/prbs7_2g.sp benches/rx_term_wiring.sp
 
-.PHONY: all build generated layout layout-png proofs link test check crossings phase-window model-records datasheet-plots clean
+.PHONY: all build generated layout layout-png proofs link test check crossings phase-window model-records sampler-sigma datasheet-plots clean
 
 all: build
 
@@ -108,6 +108,18 @@ model-records: build
 			build/signoff/butterm.sim.model/spec/model/$$corner/step_matched.log $(MODEL_RECORDS)/$$corner/; \
 	done
 	$(PYTHON) model/records.py build/model/model.vvp $(MODEL_RECORDS)
+
+# offset of the two samplers alone over 20 mismatch samples at each corner, and
+# their clock-to-output 10 mV either side of each sampler's own threshold; the
+# bench is added to a copy of the configuration, since no row judges it
+SIGMA := build/sigma
+sampler-sigma: build
+	mkdir -p $(SIGMA)
+	cp signoff/butterm.toml $(SIGMA)/butterm.toml
+	printf '\n[[bench]]\nname = "sampler_mismatch"\ndeck = "benches/sampler_mismatch.sp"\n' >> $(SIGMA)/butterm.toml
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim $(SIGMA)/butterm.toml sampler_mismatch --corner $$corner --samples 20 > $(SIGMA)/$$corner.log || exit 1; \
+	done
 
 # plots and generated tables of the datasheet, from the full run of make
 # check, make model-records and make phase-window

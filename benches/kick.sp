@@ -39,7 +39,7 @@ XRck clks clk sky130_fd_pr__res_generic_po w=1 l=2
 XRckb clkbs clkb sky130_fd_pr__res_generic_po w=1 l=2
 
 * CONTROLS
-* termination at code 16, trim at mid scale, calibration short open
+* termination at code 16, preamp and sampler trims at mid scale, calibration short open
 vterm4 term4 0 {vdd}
 vterm3 term3 0 0
 vterm2 term2 0 0
@@ -50,9 +50,11 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+.include $ROOT/benches/sampler_trims_mid.sp
 vcal cal_short 0 0
 
-xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 cal_short d0 d1 vdd 0 rx_top
+xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0
++ strim0_4 strim0_3 strim0_2 strim0_1 strim0_0 strim1_4 strim1_3 strim1_2 strim1_1 strim1_0 cal_short d0 d1 vdd 0 rx_top
 * each output drives a kit cell's input, the load that the logic tile puts on it
 xl0 d0 0 0 vdd vdd q0 sky130_fd_sc_hd__buf_1
 xl1 d1 0 0 vdd vdd q1 sky130_fd_sc_hd__buf_1

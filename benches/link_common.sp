@@ -32,7 +32,7 @@ vreq cal_req 0 pwl(0 0 40n 0 40.1n {vdd})
 * TERMINATION CODE
 .include $ROOT/benches/term_code.sp
 
-xlink dinp dinn clk clkb ibias term4 term3 term2 term1 term0 cal_req rst_n d0 d1 cal_done txp txn rxp rxn vdd vtx vss link_top
+xlink dinp dinn clk clkb ibias term4 term3 term2 term1 term0 cal_req rst_n d0 d1 cal_done cal_fail txp txn rxp rxn vdd vtx vss link_top
 
 .tran 10p {tstop}
 
@@ -41,6 +41,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save rxp rxn d0 d1 clk cal_done vdd vtx vvdd#branch vvtx#branch v.xlink.vmdrv#branch v.xlink.vmrx#branch v.xlink.vmcal#branch term4 term3 term2 term1 term0 xlink.trim4 xlink.trim3 xlink.trim2 xlink.trim1 xlink.trim0
++ xlink.strim0_4 xlink.strim0_3 xlink.strim0_2 xlink.strim0_1 xlink.strim0_0
++ xlink.strim1_4 xlink.strim1_3 xlink.strim1_2 xlink.strim1_1 xlink.strim1_0 cal_fail
 
 run
 let half = v(vdd)[0] / 2
@@ -60,13 +62,19 @@ if tcal gt 0
   let power_receiver_mw = 1000 * v(vdd)[0] * irx
   let power_logic_mw = 1000 * v(vdd)[0] * ical
   let cal_done_ns = tcal * 1e9
+  let last = length(time) - 1
   let code = 0
+  let strim0_code = 0
+  let strim1_code = 0
   let term_code = 0
   foreach bit 4 3 2 1 0
-    let code = 2 * code + (v(xlink.trim$bit)[length(time) - 1] gt half)
+    let code = 2 * code + (v(xlink.trim$bit)[last] gt half)
+    let strim0_code = 2 * strim0_code + (v(xlink.strim0_$bit)[last] gt half)
+    let strim1_code = 2 * strim1_code + (v(xlink.strim1_$bit)[last] gt half)
     let term_code = 2 * term_code + (v(term$bit)[0] gt half)
   end
-  print power_mw power_vtx_mw power_driver_mw power_receiver_mw power_logic_mw cal_done_ns code term_code
+  let cal_fail = v(cal_fail)[last] gt half
+  print power_mw power_vtx_mw power_driver_mw power_receiver_mw power_logic_mw cal_done_ns code strim0_code strim1_code cal_fail term_code
 end
 wrdata link.txt v(rxp) v(rxn) v(d0) v(d1) v(clk) v(cal_done)
 .endc

@@ -32,7 +32,7 @@ sed -n 's/^\(preamp_gain\|preamp_noise_uv\|integration_ps\|sampler_noise_uv\|sam
 # LINK
 write_deck "$root/$link_deck" link.sp "$code"
 run_deck link
-grep -E '^(power_[a-z_]*mw|cal_done_ns|code|term_code) = ' link.log
+grep -E '^(power_[a-z_]*mw|cal_done_ns|code|strim[01]_code|cal_fail|term_code) = ' link.log
 PYTHONPATH="$root/python" python3 -m butterm.link_post link.txt --rate-gbps "$rate" | tee post.log
 
 # Half the eye over the input-referred noise, an estimate (Q of the error rate)

@@ -18,7 +18,7 @@ XRsp sp rxp sky130_fd_pr__res_generic_po w=2 l=4.3
 XRsn sn rxn sky130_fd_pr__res_generic_po w=2 l=4.3
 
 * CONTROLS
-* the trimmed termination code, trim at 16, and one clk edge at 1 ns for the
+* the trimmed termination code, trim and sampler trims at 16, and one clk edge at 1 ns for the
 * integration time; at the operating point both samplers sit in reset
 .include $ROOT/benches/term_code.sp
 vtrim4 trim4 0 {vdd}
@@ -27,10 +27,11 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vcal cal_short 0 0
+.include $ROOT/benches/sampler_trims_mid.sp
 vclk clk 0 pulse(0 {vdd} 1n 50p 50p {ui - 50p} {2 * ui})
 vclkb clkb 0 0
 
-xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 cal_short d0 d1 vdd 0 rx_top
+xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 strim0_4 strim0_3 strim0_2 strim0_1 strim0_0 strim1_4 strim1_3 strim1_2 strim1_1 strim1_0 cal_short d0 d1 vdd 0 rx_top
 xl0 d0 0 0 vdd vdd q0 sky130_fd_sc_hd__buf_1
 xl1 d1 0 0 vdd vdd q1 sky130_fd_sc_hd__buf_1
 bcelsius celsius 0 v = temper

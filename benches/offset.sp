@@ -4,6 +4,8 @@ offset: input-referred offset of both samplers before and after calibration
 * A looser tolerance takes 30% off each sample. On 20 extracted samples at
 * ff_hot the worst figure, sample 12 both times, moved from 10.25 to 10.42 mV.
 .option reltol=3e-3
+.param post = 358n
+.csparam post = {post}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -32,28 +34,28 @@ XRsn sn rxn sky130_fd_pr__res_generic_po w=2 l=4.3
 .param window = 0.46n
 vwin0 win0 0 pulse(0 1 1.9n 20p 20p {window - 20p} 2n)
 vwin1 win1 0 pulse(0 1 2.9n 20p 20p {window - 20p} 2n)
-vsel_pre0 sel_pre0 0 pwl(0 0 21.5n 0 21.51n 1 36.5n 1 36.51n 0)
-vsel_pre1 sel_pre1 0 pwl(0 0 40.5n 0 40.51n 1 55.5n 1 55.51n 0)
-vsel_post0 sel_post0 0 pwl(0 0 439.5n 0 439.51n 1 454.5n 1 454.51n 0)
-vsel_post1 sel_post1 0 pwl(0 0 458.5n 0 458.51n 1 473.5n 1 473.51n 0)
+vsel_pre0 sel_pre0 0 pwl(0 0 5.5n 0 5.51n 1 20.5n 1 20.51n 0)
+vsel_pre1 sel_pre1 0 pwl(0 0 24.5n 0 24.51n 1 39.5n 1 39.51n 0)
+vsel_post0 sel_post0 0 pwl(0 0 {post - 0.5n} 0 {post - 0.49n} 1 {post + 14.5n} 1 {post + 14.51n} 0)
+vsel_post1 sel_post1 0 pwl(0 0 {post + 18.5n} 0 {post + 18.51n} 1 {post + 33.5n} 1 {post + 33.51n} 0)
 Cpre0 pre0 0 1p
 Cpre1 pre1 0 1p
 Cpost0 post0 0 1p
 Cpost1 post1 0 1p
-* a DC path for the operating point; 1 ms against a 475 ns run
+* a DC path for the operating point; 1 ms against a run of under 1 us
 Rpre0 pre0 0 1g
 Rpre1 pre1 0 1g
 Rpost0 post0 0 1g
 Rpost1 post1 0 1g
-bpre0 0 pre0 i = {1p / window * first} * v(sel_pre0) * v(win0) * (1 - 2 * v(d0) / {vdd}) * pow(2, -floor((time - 21.8n) / 2n))
-bpre1 0 pre1 i = {1p / window * first} * v(sel_pre1) * v(win1) * (1 - 2 * v(d1) / {vdd}) * pow(2, -floor((time - 40.8n) / 2n))
-bpost0 0 post0 i = {1p / window * first} * v(sel_post0) * v(win0) * (1 - 2 * v(d0) / {vdd}) * pow(2, -floor((time - 439.8n) / 2n))
-bpost1 0 post1 i = {1p / window * first} * v(sel_post1) * v(win1) * (1 - 2 * v(d1) / {vdd}) * pow(2, -floor((time - 458.8n) / 2n))
+bpre0 0 pre0 i = {1p / window * first} * v(sel_pre0) * v(win0) * (1 - 2 * v(d0) / {vdd}) * pow(2, -floor((time - 5.8n) / 2n))
+bpre1 0 pre1 i = {1p / window * first} * v(sel_pre1) * v(win1) * (1 - 2 * v(d1) / {vdd}) * pow(2, -floor((time - 24.8n) / 2n))
+bpost0 0 post0 i = {1p / window * first} * v(sel_post0) * v(win0) * (1 - 2 * v(d0) / {vdd}) * pow(2, -floor((time - {post - 0.2n}) / 2n))
+bpost1 0 post1 i = {1p / window * first} * v(sel_post1) * v(win1) * (1 - 2 * v(d1) / {vdd}) * pow(2, -floor((time - {post + 18.8n}) / 2n))
 * each node feeds the input only during its own search
-vuse_pre0 use_pre0 0 pwl(0 1 37n 1 37.01n 0)
-vuse_pre1 use_pre1 0 pwl(0 0 37n 0 37.01n 1 56n 1 56.01n 0)
-vuse_post0 use_post0 0 pwl(0 0 436n 0 436.01n 1 455n 1 455.01n 0)
-vuse_post1 use_post1 0 pwl(0 0 455n 0 455.01n 1)
+vuse_pre0 use_pre0 0 pwl(0 1 21n 1 21.01n 0)
+vuse_pre1 use_pre1 0 pwl(0 0 21n 0 21.01n 1 40n 1 40.01n 0)
+vuse_post0 use_post0 0 pwl(0 0 {post - 4n} 0 {post - 3.99n} 1 {post + 15n} 1 {post + 15.01n} 0)
+vuse_post1 use_post1 0 pwl(0 0 {post + 15n} 0 {post + 15.01n} 1)
 * CLOCKS
 vclk clks 0 pulse(0 {vdd} 1n 50p 50p {ui - 50p} {2 * ui})
 vclkb clkbs 0 pulse({vdd} 0 1n 50p 50p {ui - 50p} {2 * ui})
@@ -62,24 +64,29 @@ XRckb clkbs clkb sky130_fd_pr__res_generic_po w=1 l=2
 
 * CONTROLS
 * cal_req rises after the first searches and stays high, as the handshake
-* requires; calibration takes about 371 ns
-vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-vreq cal_req 0 pwl(0 0 58n 0 58.1n {vdd})
+* requires. The searches after calibration start at post, 10 ns after the
+* latest cal_done.
+vrst rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
+vreq cal_req 0 pwl(0 0 42n 0 42.1n {vdd})
 vterm4 term4 0 {vdd}
 vterm3 term3 0 0
 vterm2 term2 0 0
 vterm1 term1 0 0
 vterm0 term0 0 0
 
-xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 cal_short d0 d1 vdd vss rx_top
-xcal clk rst_n cal_req d0 d1 trim4 trim3 trim2 trim1 trim0 cal_short cal_done vdd vss rx_cal_tile
+xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0
++ strim0_4 strim0_3 strim0_2 strim0_1 strim0_0 strim1_4 strim1_3 strim1_2 strim1_1 strim1_0 cal_short d0 d1 vdd vss rx_top
+xcal clk rst_n cal_req d0 d1 trim4 trim3 trim2 trim1 trim0
++ strim0_4 strim0_3 strim0_2 strim0_1 strim0_0 strim1_4 strim1_3 strim1_2 strim1_1 strim1_0 cal_short cal_done cal_fail vdd vss rx_cal_tile
 
 .control
 set num_threads=1
-save rxp rxn d0 d1 cal_done vdd trim4 trim3 trim2 trim1 trim0
+save rxp rxn d0 d1 cal_done cal_fail vdd trim4 trim3 trim2 trim1 trim0
++ strim0_4 strim0_3 strim0_2 strim0_1 strim0_0 strim1_4 strim1_3 strim1_2 strim1_1 strim1_0
 + xcal.code0_4 xcal.code0_3 xcal.code0_2 xcal.code0_1 xcal.code0_0
 + xcal.code1_4 xcal.code1_3 xcal.code1_2 xcal.code1_1 xcal.code1_0
-tran 50p 475n
+let tstop = post + 34n
+tran 50p $&tstop
 let half = v(vdd)[0] / 2
 let vin = v(rxp) - v(rxn)
 let tcal = -1
@@ -87,28 +94,37 @@ meas tran tcal when v(cal_done)=$&half rise=1
 
 * each threshold is the input after the last step of its search, half a
 * nanosecond after the window closed
-if tcal gt 0 and tcal lt 436n
-  meas tran trip0 find vin at=36.9n
-  meas tran trip1 find vin at=55.9n
-  meas tran trip0c find vin at=454.9n
-  meas tran trip1c find vin at=473.9n
+let tlatest = post - 10n
+if tcal gt 0 and tcal lt tlatest
+  meas tran trip0 find vin at=20.9n
+  meas tran trip1 find vin at=39.9n
+  let at0 = post + 14.9n
+  let at1 = post + 33.9n
+  meas tran trip0c find vin at=$&at0
+  meas tran trip1c find vin at=$&at1
   let raw0_mv = 1000 * trip0
   let raw1_mv = 1000 * trip1
   let cal0_mv = 1000 * trip0c
   let cal1_mv = 1000 * trip1c
   let raw_mv = max(abs(raw0_mv), abs(raw1_mv))
   let cal_mv = max(abs(cal0_mv), abs(cal1_mv))
-  * final code, and the codes of the d0 and d1 searches
+  * final codes, and the codes of the d0 and d1 searches
   let last = length(time) - 1
   let code = 0
   let code0 = 0
   let code1 = 0
+  let strim0_code = 0
+  let strim1_code = 0
   foreach bit 4 3 2 1 0
     let code = 2 * code + (v(trim$bit)[last] gt half)
     let code0 = 2 * code0 + (v(xcal.code0_$bit)[last] gt half)
     let code1 = 2 * code1 + (v(xcal.code1_$bit)[last] gt half)
+    let strim0_code = 2 * strim0_code + (v(strim0_$bit)[last] gt half)
+    let strim1_code = 2 * strim1_code + (v(strim1_$bit)[last] gt half)
   end
-  print raw0_mv raw1_mv cal0_mv cal1_mv raw_mv cal_mv code code0 code1
+  let cal_fail = v(cal_fail)[last] gt half
+  let cal_done_ns = 1e9 * tcal
+  print raw0_mv raw1_mv cal0_mv cal1_mv raw_mv cal_mv code code0 code1 strim0_code strim1_code cal_fail cal_done_ns
 end
 .endc
 .end

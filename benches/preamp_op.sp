@@ -13,7 +13,8 @@ XRsp sp rxp sky130_fd_pr__res_generic_po w=10 l=10
 XRsn sn rxn sky130_fd_pr__res_generic_po w=10 l=10
 
 * CONTROLS
-* termination at mid code, trim at 16, clocks low so both samplers sit in reset
+* termination at mid code, trim and both sampler trims at 16, clocks low so both
+* samplers sit in reset
 vterm4 term4 0 {vdd}
 vterm3 term3 0 0
 vterm2 term2 0 0
@@ -25,10 +26,11 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vcal cal_short 0 0
+.include $ROOT/benches/sampler_trims_mid.sp
 vclk clk 0 0
 vclkb clkb 0 0
 
-xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 cal_short d0 d1 vdd 0 rx_top
+xrx rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 strim0_4 strim0_3 strim0_2 strim0_1 strim0_0 strim1_4 strim1_3 strim1_2 strim1_1 strim1_0 cal_short d0 d1 vdd 0 rx_top
 
 * REPLICAS
 * An extracted netlist renumbers its devices, so the tail's saturation voltage

@@ -21,11 +21,19 @@ vinn sn 0 pulse({vcm + vin/2} {vcm - vin/2} 0.5n 50p 50p 1.95n 4n)
 XRsp sp inp 0 sky130_fd_pr__res_high_po w=1 l=9.6
 XRsn sn inn 0 sky130_fd_pr__res_high_po w=1 l=9.6
 
+* TRIM
+* both samplers at the middle code, where the trim loads neither x nor y
+vstrim4 strim4 0 {vdd}
+vstrim3 strim3 0 0
+vstrim2 strim2 0 0
+vstrim1 strim1 0 0
+vstrim0 strim0 0 0
+
 * SAMPLERS
 xck0 clk clkn0 vdd 0 rx_clkbuf
 xck1 clkb clkn1 vdd 0 rx_clkbuf
-xs0 inp inn clkn0 d0 vdd 0 rx_sampler
-xs1 inp inn clkn1 d1 vdd 0 rx_sampler
+xs0 inp inn clkn0 strim4 strim3 strim2 strim1 strim0 d0 vdd 0 rx_sampler
+xs1 inp inn clkn1 strim4 strim3 strim2 strim1 strim0 d1 vdd 0 rx_sampler
 * each output drives a kit cell's input, the load that the logic tile puts on it
 xl0 d0 0 0 vdd vdd q0 sky130_fd_sc_hd__buf_1
 xl1 d1 0 0 vdd vdd q1 sky130_fd_sc_hd__buf_1

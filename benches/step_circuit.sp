@@ -23,8 +23,9 @@ vcal cal_short 0 0
 vcalb cal_shortb 0 {vdd}
 vclkn clkn 0 {vdd}
 xpre rxp rxn ctap cal_short cal_shortb outp outn pbias vdd 0 rx_preamp
-* both samplers held in reset, and the preamp output wiring
-xs0 outp outn clkn d0 vdd 0 rx_sampler
-xs1 outp outn clkn d1 vdd 0 rx_sampler
+* both samplers held in reset with their trims at 16, and the preamp output wiring
+xs0 outp outn clkn strim0_4 strim0_3 strim0_2 strim0_1 strim0_0 d0 vdd 0 rx_sampler
+xs1 outp outn clkn strim1_4 strim1_3 strim1_2 strim1_1 strim1_0 d1 vdd 0 rx_sampler
+.include $ROOT/benches/sampler_trims_mid.sp
 XCwp outp 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCwn outn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2

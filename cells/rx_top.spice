@@ -1,5 +1,5 @@
 * rx_top: receiver assembly with clock buffers and bias mirror
-.subckt rx_top rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 cal_short d0 d1 vdd vss
+.subckt rx_top rxp rxn clk clkb ibias term4 term3 term2 term1 term0 trim4 trim3 trim2 trim1 trim0 strim0_4 strim0_3 strim0_2 strim0_1 strim0_0 strim1_4 strim1_3 strim1_2 strim1_1 strim1_0 cal_short d0 d1 vdd vss
 
 * TERMINATION AND PREAMP
 xterm rxp rxn ctap term4 term3 term2 term1 term0 vss rx_term
@@ -11,8 +11,8 @@ XMcsp cal_shortb cal_short vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 * SAMPLERS
 xck0 clk clkn0 vdd vss rx_clkbuf
 xck1 clkb clkn1 vdd vss rx_clkbuf
-xs0 outp outn clkn0 d0 vdd vss rx_sampler
-xs1 outp outn clkn1 d1 vdd vss rx_sampler
+xs0 outp outn clkn0 strim0_4 strim0_3 strim0_2 strim0_1 strim0_0 d0 vdd vss rx_sampler
+xs1 outp outn clkn1 strim1_4 strim1_3 strim1_2 strim1_1 strim1_0 d1 vdd vss rx_sampler
 
 * BIAS MIRROR
 * ibias (20 uA) into an NMOS diode, mirrored 1:1 into the PMOS diode that sets

@@ -430,3 +430,54 @@ Trim DAC not monotonic at ss, 0 C
   The bandwidth row was already open at tt and ss_cold (entry "Preamp
   bandwidth under 1 GHz once extracted"), and the link rows do not depend on
   the last few per cent of it, so the monotonic DAC was kept.
+
+Calibration setup miss through the rounded mean
+-----------------------------------------------
+
+- Seen: once each bit took its three votes from consecutive decisions and
+  read them two cycles after the capture, the first ``cal_flow`` run missed
+  setup by 1.84 ns at the slow corner.
+- Cause: the path ran from the vote capture registers through the majority
+  and the rounded-mean adder to trim, 5.4 ns against the two-cycle budget of
+  4 ns.
+- Fix: the mean is formed for both outcomes of the last d1 vote, and the vote
+  only selects one. The end-code test of each sampler trim, which had
+  0.027 ns of slack, is formed the same way. The flow then met setup with
+  0.114 ns and hold with 0.124 ns.
+
+Calibration bench races and ties
+--------------------------------
+
+- Seen: cal_bench reported failures on a correct rx_cal in two cases. A task
+  that waited for cal_short missed its edge count, and a few offsets in the
+  per-sampler sweep ended one code away from the reference.
+- Cause: the task woke on the rising edge of cal_short before the edge
+  counter had been cleared, and some thresholds equalled a DAC plus trim
+  level exactly, where the model's decision and the reference's rounding
+  may differ.
+- Fix: the case waits for the next falling clock edge first, and the bench's
+  trim steps (0.853 and 0.917 mV) and thresholds keep clear of exact ties.
+
+Sampler threshold depends on the previous decision
+--------------------------------------------------
+
+- Seen: the sampler trim deck's first tables zig-zagged at ff_hot. Successive
+  codes read +2.2 and -2.2 mV where they should have read the same, and
+  driving the input through 10 ohm instead of 3.5 kohm did not change it.
+- Cause: the sampler keeps a memory of its previous decision inside the
+  cell. Its origin has not been isolated yet.
+- Fix, in the measurement: every counted decision of the sampler trim deck
+  follows a forced 0, which made the steps uniform. The calibration's votes
+  and the offset bench's searches see the same memory. The item stands in
+  signoff/pending until its cause is found.
+
+Transistor search codes read before the calibration ended
+---------------------------------------------------------
+
+- Seen: the model bench's transistor run printed search codes that did not
+  match the codes of a longer run.
+- Cause: with the first schedule of the sampler trim search, cal_done rose
+  after the end of the 317 ns transistor run.
+- Fix: the deck checks that cal_done has risen before it prints any code, and
+  prints nothing otherwise, so the row fails. With the final schedule
+  cal_done rises 288 ns after cal_req, inside the run.

@@ -32,6 +32,7 @@ OVER = {"outb": P2 + 0.45, "outa": P2 + 1.2}
 # met3 tracks over the NMOS row for the qp and qn crossing
 UNDER = {"qp": 3.3, "qn": 4.3}
 ISLAND = 1.0                # inner edge of the right input-pair island
+PAIR_L = 0.4                # input pair length
 REACH = 1.0                 # tracks that swap on the axis end here
 MARGIN = 7.7                # clkn riser to the tail
 DROP = 0.46                 # met1 under a met2 crossing from -DROP to DROP
@@ -48,9 +49,10 @@ Q_PIN = HALF - 0.3          # q steps up to met3 at the right edge
 def draw(layout):
     cell = layout.create_cell("rx_sampler")
     half = layout.create_cell("rx_sampler_half")
-    second, third, buffer = draw_half(half)
+    second, third, buffer, x_lower = draw_half(half)
     for trans in (db.DTrans(), db.DTrans(db.DTrans.M90)):
         cell.insert(db.DCellInstArray(half.cell_index(), trans))
+    draw_trim(cell, x_lower)
     cell.flatten(True)
 
     # The output buffer NMOS is LVT and its mirror image, the dummy on qp, is
@@ -278,8 +280,7 @@ def draw_half(cell):
     # NMOS ROW
     resets = dv.mos(cell, 0.2, N_TOP - 1.68, "n", 1.68, 0.15, ["clkn", "clkn"], ["outa", "vss", "x"],
                     sides={"clkn": "bottom"}, dummies=False)
-    cross_n = dv.mos(cell, 1.64, N_TOP - 4, "n", 4, 0.15, ["outb"], ["outa", "vss"], lvt=True, dummies=False,
-                     li_only={"outa": None, "vss": None})
+    cross_n = dv.mos(cell, 1.64, N_TOP - 4, "n", 4, 0.15, ["outb"], ["outa", "vss"], lvt=True, dummies=False)
     for group in (resets, cross_n):
         dv.exit_net(cell, group, "vss", VSS_TAP, via=False)
     dv.gate_tap(cell, resets, "clkn", resets.xs("outa")[0], CLKN)
@@ -287,7 +288,7 @@ def draw_half(cell):
     # PMOS ROW
     bottom = {"outb": "bottom"}
     cross_p = dv.mos(cell, 1.0, P2, "p", 4, 0.35, ["outb", "outb"], ["x", "outa", "x"], lvt=True, sides=bottom,
-                     dummies="poly", li_only={"outa": None, "x": None})
+                     dummies="poly")
 
     # SR LATCH AND BUFFER
     latch = draw_latch(cell, LATCH)
@@ -297,14 +298,11 @@ def draw_half(cell):
     x_upper, x_lower = cross_p.xs("x")[0], resets.xs("x")[0]
     first.block("x", x_upper)
     jog = dv.snap(N_TOP + 0.3)
-    dv.mcon(cell, x_upper, cross_p.column(x_upper)[2])
     dv.join(cell, x_upper, jog, cross_p.column(x_upper)[2])
     dv.rect(cell, "met1", x_lower - 0.13, jog - 0.13, x_upper + 0.13, jog + 0.13)
     dv.join(cell, x_lower, resets.column(x_lower)[3], jog)
     outa = cross_p.xs("outa")[0]
     assert abs(outa - cross_n.xs("outa")[0]) < 1e-6
-    dv.mcon(cell, outa, cross_n.column(outa)[3])
-    dv.mcon(cell, outa, cross_p.column(outa)[2])
     dv.join(cell, outa, cross_n.column(outa)[3], cross_p.column(outa)[2])
     first.line("outa", outa)
     outb = cross_p.xs("x")[1]
@@ -326,7 +324,6 @@ def draw_half(cell):
     # RISERS TO THE CROSSING TRACKS
     # outa steps up from its drain column and outb from its gate tap under the
     # PMOS row. qn and qp step up inside the latch.
-    dv.mcon(cell, outa, OVER["outa"])
     dv.via1(cell, outa, OVER["outa"])
     dv.via2(cell, outa, OVER["outa"])
     dv.hline(cell, "met3", OVER["outa"], REACH - 0.2, outa + 0.17, dv.M3_WIDTH)
@@ -340,7 +337,7 @@ def draw_half(cell):
 
     # INPUT PAIR AND TAIL
     # inn inp inp inn here and inp inn inn inp in the mirror keep the pair common-centroid
-    pair = dv.mos(cell, ISLAND, P3, "p", 3, 0.45, ["inn", "inp", "inp", "inn"], ["y", "s", "x", "s", "y"], lvt=True,
+    pair = dv.mos(cell, ISLAND, P3, "p", 3, PAIR_L, ["inn", "inp", "inp", "inn"], ["y", "s", "x", "s", "y"], lvt=True,
                   dummies="poly", split={"inn"})
     tail = dv.mos(cell, 5.1, P3, "p", 4, 0.15, ["clkn"] * 3, ["s", "vdd", "s", "vdd"], sides={"clkn": "bottom"},
                   dummies=False)
@@ -393,4 +390,216 @@ def draw_half(cell):
     third.prefer = {"s": 0, "inn": 1, "inp": 2}
     third.route()
     dv.vline(cell, "met2", INPUT, third.y["inp"], TOP, dv.TRACK)
-    return second.y, third.y, latch["buffer"]
+    return second.y, third.y, latch["buffer"], x_lower
+
+
+
+
+# OFFSET TRIM
+# Under the sampler's vss rail, x's four units on the right and y's unit on the
+# left, the left drawn as a mirror image. Each unit stands over the inverter
+# that drives its line, so the line is one met1 column from the unit through
+# the NMOS to the PMOS, and the inverter's NMOS and PMOS share a gate head
+# between the rows. x and y drop to a met2 bus along the unit heads, the two
+# buses alike. The bit inputs leave downwards in met3 to pins on the bottom
+# edge.
+UNIT_BOTTOM = -5.45         # units stand on this line, heads below it
+COLUMNS = [1.0, 2.4, 3.8, 5.2]
+NODE = 2.0                  # x and y drop to the buses in met4
+DROP_START = 5.0            # top of the drop on the reset drain
+VSS_STRAP = 7.8             # met4 straps down each side
+VDD_STRAP = 8.55
+X_UNITS = [0.69, 1.33, 2.39, 4.4]      # bits 0 to 3 at x
+X_DRIVERS = [0.69, 1.14, 2.05, 3.79]
+Y_UNIT = 4.37               # bit 4 at y, two fingers
+Y_DRIVER = 3.6              # two fingers
+FIRST_N, FIRST_P = 0.42, 0.84           # bit 4's first inverter
+BALANCE = 1.45              # height of y's met2 plate over vss
+
+
+def up_to_met4(cell, x, y, bottom):
+    """Via stack from bottom (li, met1, met2 or met3) to a met4 pad."""
+    if bottom != "met3":
+        dv.stack(cell, x, y, bottom, "met3")
+    dv.centred(cell, "via3", x, y, 0.2)
+    dv.centred(cell, "met3", x, y, 0.49, 0.49)
+    dv.centred(cell, "met4", x, y, 0.4, 0.4)
+
+
+def rows():
+    """Heights shared by both sides: node bus, driver rows, taps and pins."""
+    bus = dv.snap(UNIT_BOTTOM - dv.HEAD_OFFSET - dv.CONTACT / 2)
+    n_bottom = dv.snap(bus - 0.7 - max(max(X_DRIVERS), Y_DRIVER))
+    head = dv.snap(n_bottom - dv.HEAD_OFFSET - dv.CONTACT / 2)
+    p_top = dv.snap(head - dv.HEAD_OFFSET - dv.CONTACT / 2)
+    p_bottom = dv.snap(p_top - FIRST_P)
+    ntap = dv.snap(p_bottom - 0.4 - dv.TAP_HEIGHT / 2)
+    ptap = dv.snap(ntap - 0.95)
+    return {"bus": bus, "n_bottom": n_bottom, "head": head, "p_top": p_top, "ntap": ntap, "ptap": ptap,
+            "vss": dv.snap(n_bottom + 0.31), "pin": dv.snap(ptap - 0.6)}
+
+
+def column(cell, x, unit, fingers, driver, p_width, bit, row):
+    """A unit over its inverter, the line joining them in met1. Returns the unit, NMOS and PMOS."""
+    line = f"line{bit}"
+    gates = ["node"] * fingers
+    units = dv.mos(cell, x, UNIT_BOTTOM, "n", unit, 0.15, gates, [line] * (fingers + 1), sides={"node": "bottom"},
+                   dummies=False)
+    n_strips = ["vss", line, "vss"] if fingers == 2 else ["vss", line]
+    nmos = dv.mos(cell, x, row["n_bottom"], "n", driver, 0.15, [f"in{bit}"] * fingers, n_strips,
+                  sides={f"in{bit}": "bottom"}, dummies=False)
+    pmos = dv.mos(cell, x, dv.snap(row["p_top"] - p_width), "p", p_width, 0.15, [f"in{bit}"], ["vdd", line],
+                  dummies=False)
+    middle = units.xs(line)[1]
+    assert abs(middle - nmos.xs(line)[0]) < 1e-6 and abs(middle - pmos.xs(line)[0]) < 1e-6
+
+    # unit strips joined over the unit, and the line down to both drains
+    top = dv.snap(UNIT_BOTTOM + unit + 0.3)
+    strips = units.xs(line)
+    for strip in strips:
+        dv.join(cell, strip, units.column(strip)[3], top)
+    dv.hline(cell, "met1", top, strips[0] - dv.M1_WIDTH / 2, strips[-1] + dv.M1_WIDTH / 2, 0.32)
+    dv.join(cell, middle, nmos.column(middle)[3], units.column(middle)[2])
+    dv.join(cell, middle, pmos.column(middle)[3], nmos.column(middle)[2])
+
+    # unit gates to the node bus, NMOS sources to the vss bus, PMOS sources to the n-tap
+    dv.gate_tap(cell, units, "node", strips[0], row["bus"])
+    for strip in nmos.xs("vss"):
+        dv.exit_column(cell, nmos, strip, row["vss"])
+    dv.exit_net(cell, pmos, "vdd", row["ntap"], via=False)
+    return units, nmos, pmos
+
+
+def node_drop(cell, drain, row, far):
+    """met4 from the top of x's reset drain to the node bus, and the bus out to far."""
+    dv.via1(cell, drain, DROP_START)
+    dv.via2(cell, drain, DROP_START)
+    dv.centred(cell, "met3", drain, DROP_START, 0.75, dv.M3_WIDTH)
+    dv.centred(cell, "via3", drain, DROP_START, 0.2)
+    dv.centred(cell, "met4", drain, DROP_START, 0.4, 0.4)
+    turn = dv.snap(VSS_TOP / 3)
+    dv.vline(cell, "met4", drain, turn - 0.15, DROP_START + 0.2, 0.3)
+    dv.hline(cell, "met4", turn, drain - 0.15, NODE + 0.15, 0.3)
+    dv.vline(cell, "met4", NODE, row["bus"] - 0.2, turn + 0.15, 0.3)
+    up_to_met4(cell, NODE, row["bus"], "met2")
+    near = COLUMNS[0] + 0.145
+    dv.hline(cell, "met2", row["bus"], near - 0.16, far + 0.16, dv.TRACK)
+
+
+def vss_bus(cell, row, start):
+    """NMOS sources' met2 bus out to the vss strap, which it joins in met4."""
+    dv.hline(cell, "met2", row["vss"], start - 0.16, VSS_STRAP + 0.2, dv.TRACK)
+    up_to_met4(cell, VSS_STRAP, row["vss"], "met2")
+
+
+def pin(cell, x, row, name):
+    """Bit input from its gate head down to a met3 pin on the bottom edge."""
+    dv.stack(cell, x, row["head"], "met1", "met3")
+    dv.vline(cell, "met3", x, row["pin"], row["head"] + 0.17, dv.M3_WIDTH)
+    dv.label(cell, "met3", name, x, row["pin"] + 0.2)
+
+
+def draw_trim_x(layout, drain, row):
+    """Bits 0 to 3: units on x and their line inverters, right of the axis."""
+    cell = layout.create_cell("rx_sampler_trim_x")
+    far = 0
+    for bit, x in enumerate(COLUMNS):
+        units, nmos, pmos = column(cell, x, X_UNITS[bit], 1, X_DRIVERS[bit], 0.42, bit, row)
+        strip = nmos.xs("vss")[0]
+        dv.gate_tap(cell, nmos, f"in{bit}", strip)
+        pin(cell, strip, row, f"strim{bit}")
+        far = max(far, strip)
+    node_drop(cell, drain, row, far)
+    vss_bus(cell, row, COLUMNS[0] + 0.145)
+    return cell, far
+
+
+def draw_trim_y(layout, drain, row, far):
+    """Bit 4: y's unit and two inverters, drawn right of the axis and placed as the mirror image.
+
+    The unit is on while strim4 is low, so the bit passes two inverters. The
+    first one's output crosses to the second one's gate head in met1.
+    """
+    cell = layout.create_cell("rx_sampler_trim_y")
+    first_x, second_x = COLUMNS[0], COLUMNS[1]
+    units, nmos, pmos = column(cell, second_x, Y_UNIT, 2, Y_DRIVER, FIRST_P, 4, row)
+
+    # first inverter, strim4 to the second one's gate
+    n_first = dv.mos(cell, first_x, row["n_bottom"], "n", FIRST_N, 0.15, ["bit"], ["vss", "inverse"],
+                     sides={"bit": "bottom"}, dummies=False)
+    p_first = dv.mos(cell, first_x, dv.snap(row["p_top"] - FIRST_P), "p", FIRST_P, 0.15, ["bit"], ["vdd", "inverse"],
+                     dummies=False)
+    out = n_first.xs("inverse")[0]
+    dv.join(cell, out, p_first.column(out)[3], n_first.column(out)[2])
+    dv.exit_column(cell, n_first, n_first.xs("vss")[0], row["vss"])
+    dv.exit_net(cell, p_first, "vdd", row["ntap"], via=False)
+    strip = n_first.xs("vss")[0]
+    dv.gate_tap(cell, n_first, "bit", strip)
+    pin(cell, strip, row, "strim4")
+    tap = nmos.xs("vss")[0]
+    dv.gate_tap(cell, nmos, "in4", tap)
+    dv.hline(cell, "met1", row["head"], out - dv.M1_WIDTH / 2, tap + 0.13, 0.32)
+
+    # DUMMIES
+    # x carries four gate taps and four lines across its bus, y one of each. y
+    # gets the other three as metal alone (without them x was 0.4 fF heavier,
+    # 8 mV of offset at ff_hot). The first inverter's output rises to cross the
+    # bus where x's bit 0 line does, and vss stubs stand in for bits 2 and 3.
+    for bit in (0, 2, 3):
+        x = dv.snap(COLUMNS[bit] + 0.145)
+        dv.centred(cell, "li", x, row["bus"], dv.CONTACT, 0.35)
+        dv.mcon(cell, x, row["bus"])
+        dv.via1(cell, x, row["bus"])
+    reach = dv.snap(UNIT_BOTTOM + 0.2)
+    dv.join(cell, out, n_first.column(out)[3], reach)
+    for bit in (2, 3):
+        x = dv.snap(COLUMNS[bit] + 0.585)
+        dv.join(cell, x, dv.snap(row["n_bottom"] + X_DRIVERS[bit]), reach)
+        dv.join(cell, x, row["vss"], dv.snap(row["n_bottom"] + X_DRIVERS[bit]))
+        dv.via1(cell, x, row["vss"])
+
+    # BALANCE
+    # A met2 plate on y over a vss plate in met1 evens out the rest of the two
+    # nodes' loads. The sampler's threshold at code 16 moves by about 20 mV at
+    # ff_hot and 11 mV at ss_cold for each fF between x and y, so the plate is
+    # sized from the extracted threshold at code 16 at both corners.
+    left, right = dv.snap(COLUMNS[2] + 0.2), dv.snap(COLUMNS[3] + 0.9)
+    bottom = dv.snap(UNIT_BOTTOM + 0.2)
+    dv.rect(cell, "met1", left, bottom, right, dv.snap(bottom + BALANCE + 0.1))
+    dv.rect(cell, "met2", left + 0.05, bottom + 0.05, right - 0.05, dv.snap(bottom + BALANCE + 0.05))
+    riser = dv.snap((COLUMNS[2] + COLUMNS[3]) / 2 + 0.4)
+    dv.vline(cell, "met2", riser, row["bus"], bottom + 0.1, dv.TRACK)
+
+    node_drop(cell, drain, row, far)
+    vss_bus(cell, row, strip)
+    return cell
+
+
+def draw_trim(cell, drain):
+    """Both sides' trim under the sampler, with the taps, straps and pins."""
+    layout = cell.layout()
+    row = rows()
+    right, far = draw_trim_x(layout, drain, row)
+    left = draw_trim_y(layout, drain, row, far)
+    cell.insert(db.DCellInstArray(right.cell_index(), db.DTrans()))
+    cell.insert(db.DCellInstArray(left.cell_index(), db.DTrans(db.DTrans.M90)))
+
+    # TAPS AND WELL
+    dv.tap_strip(cell, -HALF + 0.505, HALF - 0.505, row["ntap"], "n")
+    dv.tap_strip(cell, -HALF + 0.505, HALF - 0.505, row["ptap"], "p")
+    well_top = dv.snap(row["p_top"] + dv.WELL)
+    well_bottom = dv.snap(row["ntap"] - dv.TAP_HEIGHT / 2 - dv.WELL)
+    dv.rect(cell, "nwell", -HALF + 0.505 - dv.WELL, well_bottom, HALF - 0.505 + dv.WELL, well_top)
+
+    # STRAPS
+    # vdd reaches the sampler's rail on the right only, because the preamp
+    # outputs cross the left corner of that rail in met3 in the receiver.
+    for sign in (1, -1):
+        up_to_met4(cell, sign * VSS_STRAP, row["ptap"], "met1")
+        up_to_met4(cell, sign * VSS_STRAP, VSS_TOP / 2, "met1")
+        dv.vline(cell, "met4", sign * VSS_STRAP, row["ptap"] - 0.2, VSS_TOP / 2 + 0.2, 0.4)
+    dv.hline(cell, "met1", row["ntap"], HALF - 0.6, VDD_STRAP + 0.25, 0.48)
+    up_to_met4(cell, VDD_STRAP, row["ntap"], "met1")
+    up_to_met4(cell, VDD_STRAP, (VDD_BOTTOM + TOP) / 2, "met1")
+    dv.vline(cell, "met4", VDD_STRAP, row["ntap"] - 0.2, (VDD_BOTTOM + TOP) / 2 + 0.2, 0.4)
+    return row["pin"]

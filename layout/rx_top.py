@@ -308,6 +308,8 @@ def draw(layout):
     for bit in range(5):
         tab(cell, term_at, f"term{bit}", f"term{bit}", 0.4)
         tab(cell, dac_at, f"trim{bit}", f"trim{bit}", 0.3)
+        tab(cell, lower, f"strim{bit}", f"strim0_{bit}", 0.3)
+        tab(cell, upper, f"strim{bit}", f"strim1_{bit}", 0.3)
     for name, (layer, x, y) in ports.items():
         dv.label(cell, layer, name, x, y)
     pocket_left = dv.snap(edge + 1.0)

@@ -7,21 +7,22 @@ step's first arrival equals its settled level, which removes the RC tail of
 the line at the price of amplitude (about 8% of the launched step per side).
 A PMOS-input preamplifier and two half-rate StrongARM samplers recover the
 data, and a start-up calibration in SystemVerilog nulls the receiver offset
-with a 5-bit current DAC. Each sampler is clocked through its own buffer that
+with a 5-bit current DAC and then each sampler's remaining offset with that
+sampler's own 5-bit trim. Each sampler is clocked through its own buffer that
 gives it an evaluation window of fixed length, and holds its decision in a
 NAND SR latch behind two inverters.
 
 ```
             VTX                                   VDD
              |                                     |
- dinp,dinn  +-----------+   15 mm ladder    +-------------------------------------+
+ dinp,dinn  +-----------+   15 mm ladder    +------------------------------------------+
  ---------->| tx_driver |==================>| rx_term --> rx_preamp ==> rx_sampler0 -> d0
             +-----------+   (bench)         |   ^ term[4:0]  ^  ^      rx_sampler1 -> d1
-                                            |                |  |          ^ clk, clkb
-                                            |   rx_trim_dac -+  +- cal_short
-                                            |        ^ trim[4:0]           |
-                                            |   rx_cal (SystemVerilog) <---+ d0, d1
-                                            +----------- cal_req, rst_n, cal_done ---+
+                                            |                |  |        ^ clk, clkb   ^ strim0, strim1
+                                            |   rx_trim_dac -+  +- cal_short           |
+                                            |        ^ trim[4:0]           |           |
+                                            |   rx_cal (SystemVerilog) <---+ d0, d1 ---+
+                                            +------ cal_req, rst_n --> cal_done, cal_fail
 ```
 
 ## Results

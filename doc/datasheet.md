@@ -8,20 +8,21 @@ arrival equals its settled level. The received step then has no RC tail, at
 the price of amplitude (about 8% of VTX per side). A PMOS-input preamplifier
 and two StrongARM samplers, clocked on opposite edges of a 500 MHz clock,
 recover the data as two half-rate bits. At start-up the calibration logic
-(rx_cal) shorts the receiver input and nulls the receiver offset with a 5-bit
-current DAC.
+(rx_cal) shorts the receiver input, nulls the receiver offset with a 5-bit
+current DAC on the preamp outputs, and then trims what is left in each
+sampler with that sampler's own 5-bit trim.
 
 ```
             VTX                                   VDD
              |                                     |
- dinp,dinn  +-----------+   15 mm line      +-------------------------------------+
+ dinp,dinn  +-----------+   15 mm line      +------------------------------------------+
  ---------->| tx_driver |==================>| rx_term --> rx_preamp ==> rx_sampler0 -> d0
             +-----------+                   |   ^ term[4:0]  ^  ^      rx_sampler1 -> d1
-                                            |                |  |          ^ clk, clkb
-                                            |   rx_trim_dac -+  +- cal_short
-                                            |        ^ trim[4:0]           |
-                                            |   rx_cal (SystemVerilog) <---+ d0, d1
-                                            +----------- cal_req, rst_n, cal_done ---+
+                                            |                |  |        ^ clk, clkb   ^ strim0, strim1
+                                            |   rx_trim_dac -+  +- cal_short           |
+                                            |        ^ trim[4:0]           |           |
+                                            |   rx_cal (SystemVerilog) <---+ d0, d1 ---+
+                                            +------ cal_req, rst_n --> cal_done, cal_fail
 ```
 
 The receiver (rx_term, rx_preamp, rx_trim_dac, two rx_sampler with their
@@ -44,6 +45,7 @@ OpenROAD flow.
 | rst_n | in | logic reset, active low, asserted asynchronously |
 | d0, d1 | out | half-rate data: d0 sampled at clk rising, d1 at clkb rising |
 | cal_done | out | calibration done |
+| cal_fail | out | with cal_done: a sampler trim ended at an end code and its sampler still calls outward there (offset beyond the trim, or a stuck sampler) |
 | vdd, vtx, vss | supply | core supply, driver rail, ground |
 
 ## Operating conditions
@@ -202,30 +204,53 @@ sampling edges at 1.7 ns at every corner (doc/phase_window.rst).
 
 ## Calibration
 
-rx_cal is clocked by clk. After reset, trim is 16, cal_short is low and
-cal_done is low. cal_req, d0 and d1 each pass a two-flop synchroniser, and
-the search advances once every four clk cycles (one step, 8 ns).
+rx_cal is clocked by clk. After reset, trim is 16, both sampler trims
+(strim0 for the sampler of d0, strim1 for that of d1) are 16, and cal_short,
+cal_done and cal_fail are low. cal_req, d0 and d1 each pass a two-flop
+synchroniser. The search advances once every four clk cycles (one step,
+8 ns), and a bit takes two steps. Its three votes are three consecutive
+decisions of its sampler, captured 12 ns after the step edge that set the
+code, so the code has one clk period (2 ns) to settle before the first
+counted decision of d0 and 3 ns before that of d1. Each bit is the majority
+of its three votes.
 
 | Phase | Steps | Time | What happens |
 |---|---|---|---|
-| Request | 1 to 2 | up to 16 ns | cal_req rises and is synchronised, cal_short rises, trim is 16 |
+| Request | 1 to 2 | 9 to 15 ns | cal_req rises and is synchronised, cal_short rises, every trim is 16 |
 | Settle | 4 | 32 ns | the preamp settles with its input shorted |
-| Search on d0 | 20 | 160 ns | five bits from the MSB, four steps a bit: one decision discarded after the trim change, then the majority of three |
-| Search on d1 | 20 | 160 ns | the same on d1 alone, from code 16 |
-| Done | 1 | | trim takes the rounded mean of the two codes, cal_short falls and cal_done rises |
-| Release | 1 to 2 | up to 16 ns after cal_req falls | cal_done falls; a new request starts again from code 16 |
+| Preamp trim on d0 | 10 | 80 ns | five bits from the MSB on d0 alone |
+| Preamp trim on d1 | 10 | 80 ns | the same on d1 alone, from code 16; trim then takes the rounded mean of the two codes |
+| Sampler trims | 10 | 80 ns | strim0 on d0 and strim1 on d1, both at once, five bits each from code 16 |
+| End-code vote | 2 | 16 ns | only when a sampler trim ended at code 0 or 31: one more majority vote at that code |
+| Done | 1 | | cal_short falls, cal_done rises, and cal_fail rises with it if the end-code vote still called outward |
+| Release | 1 to 2 | up to 16 ns after cal_req falls | cal_done and cal_fail fall; a new request starts again from code 16 |
 
-cal_done rises about 370 ns after cal_req (368 ns in the link run at tt).
-cal_req must stay high until cal_done has risen, and cal_done stays high
-while cal_req is high. rst_n may be asserted at any time, including during a
-search, and returns every output to its reset value at once. The receiver
-input is shorted for the whole search, so the line may carry any data while
-the calibration runs.
+cal_done rises 281 to 287 ns after cal_req, or 303 ns when the end-code vote
+is taken (cal_bench). cal_req must stay high until cal_done has risen, and
+cal_done stays high while cal_req is high. A cal_req that falls before
+cal_done aborts the calibration: cal_short falls, every trim returns to 16,
+and neither cal_done nor cal_fail rises. The request must stay low for at
+least four clk cycles (five from an asynchronous source) to be seen, and one
+that falls within about six cycles of the last step can still see cal_done
+for one step. rst_n may be asserted at any time and returns every output to
+its reset value at once. The receiver input is shorted for the whole search,
+so the line may carry any data while the calibration runs.
+
+cal_fail judges the final state of each sampler trim, because the sampler
+trims absorb a preamp search that ended at an end code. At code 0 a sampler
+that still decides 1 fails, and at code 31 one that still decides 0. An
+offset inside the last step at the code-0 end passes. At the code-31 end the
+extra vote repeats the search's own last vote, so a sampler whose threshold
+lies less than one step beyond code 31 is flagged although its residual is
+under one step. A stuck sampler ends its search at 0 or 31 and is flagged.
 
 The timing of rx_cal is closed by the stock OpenROAD flow (flow/cal_flow.sh)
-at ss, 100 C, 1.60 V and ff, -40 C, 1.95 V with a 5% derate. The registers
-that load on the step enable have declared four-cycle paths, and the
-synchronisers and the capture registers are timed at one clk period.
+at ss, 100 C, 1.60 V and ff, -40 C, 1.95 V with a 5% derate. The state
+registers load on three registered copies of the step enable (at most 14
+loads each), and have declared four-cycle paths. The capture registers of
+the votes load once a step and have a declared two-cycle path to the state.
+The synchronisers and the history flops behind them are timed at one clk
+period.
 
 ## Termination trim
 
@@ -331,18 +356,29 @@ time.
 | rx_preamp | gain and one pole | gain and bandwidth from preamp_op |
 | rx_trim_dac | the input-referred shift of each code | 32 values with the input shorted |
 | rx_sampler | each sampler's threshold and its clock-to-output, 10 mV at its input plus a regeneration term | thresholds from a slow ramp at the receiver input, clock-to-output at 10 and 40 mV |
+| sampler trims | the sampler-referred shift of each code, divided by the preamp gain | 32 values a sampler from the sampler trim deck on the sampler cell alone |
+| rx_cal | the RTL itself | none |
 
 The model bench (model/model_bench.sh) runs those blocks at the corner, runs
-300 bits of PRBS7 through the transistors (driver, line and the whole
-receiver) and through the model, and compares the eyes at the receiver input
-(model_eye in the results). In the CI run at tt and VTX 0.40 V the model's
-eye was 61.60 mV against 61.51 mV on transistors, with no error in the
-model's 300 decisions after its own calibration, and the model's trimmed step
-stayed within 0.01% of its settled value in the window of the flatness row.
-The bench also sweeps the model's calibration over raw offsets of 15 mV
-either side, the largest seen in the offset runs, and holds the worst
-residual to the specification's 5 mV. `make model-records` runs the
-bench at every corner and then the long eyes and the code sweep above.
+the calibration and 300 bits of PRBS7 through the transistors (driver, line,
+the whole receiver and rx_cal) and through the model, and compares them in
+three ways: the eyes at the receiver input (model_eye), the model's own bit
+errors after its own calibration (model_errors), and the two preamp search
+codes of the model against those of the transistor run (model_search_codes,
+within one code). The eye alone cannot see an error in the receiver's model,
+because it is measured ahead of the preamp, so the last two rows hold the
+receiver's model to the transistors.
+
+The bench also calibrates the model at 141 pairs of sampler thresholds, each
+within 13 mV of zero at the input with every trim at code 16 and the two up
+to 11.4 mV apart (the raw offsets at ff_hot and twice the samplers' sigma
+there), with the preamp DAC and sampler trim tables from the block runs at
+tt, and reports the largest input-referred offset that either sampler keeps
+(model_calibration_sweep) and the calibrations that end with cal_fail.
+`make model-records` runs the bench at every corner and then the long eyes
+and the code sweep above.
+
+<!-- model figures of the CI run -->
 
 ## Stability and start-up
 
