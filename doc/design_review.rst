@@ -266,6 +266,180 @@ they say otherwise.
        characterised 0.35 um width.
      - ``preamp_op`` on the extracted rx_top: gain 3.54, 3.98 and 2.79, output common mode 378, 397 and 344 mV, pair margin 421, 507 and 272 mV at tt, ss_cold and ff_hot.
 
+Review of the drawn receiver
+----------------------------
+
+A fourth review of the plan (DR15 to DR19) and a review of the drawn
+receiver (F8 to F21) came before each sampler got its own offset trim. F9,
+F11 and F21 concern the termination and the layout script and stay open
+for the change that carries the termination's drawn resistance. Results
+come from the CI run named in the README unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - With the termination's strip heads carried, a margin of 1.5% at both
+       ends of the trim range is out of reach.
+     - high
+     - Open: the termination is re-centred with heads, in-leg metal and pin
+       wiring carried.
+     - Open, with F9 (signoff/pending, termination_true_resistance).
+   * - DR16
+     - A sampler trim of 8 mV either side covers about one sigma of a
+       shrunken sampler.
+     - high
+     - The sampler was sized first and kept its 12 um pair (l=0.4). Its
+       sigma at ff_hot came from a mismatch run of the sampler alone (about
+       6.5 mV input-referred, schematic, with the first trim of unit
+       capacitors), and the trim covers 4 sigma over root 2 plus 0.7 mV
+       there with steps under 1 mV at ss_cold.
+     - ``dac`` rows sampler_trim_range (24.5 mV at ff_hot) and
+       sampler_trim_step (0.66 mV at ss_cold), then ``offset`` at every
+       corner. σ at tt and ss_cold is still open
+       (signoff/pending, sampler_sigma).
+   * - DR17
+     - The offset bench's savings were spent, and a second search would take
+       CI to about 220 CPU minutes.
+     - high
+     - Each bit takes three consecutive decisions in two steps, so the whole
+       calibration takes 288 ns against 368 ns before. The offset deck starts
+       its searches 16 ns after reset, and sampler trim steps are measured on
+       the sampler cell alone. The uncalibrated offset is still measured by
+       its own searches (38 ns of each sample), because reading it from the
+       search codes needs the DAC step, which the deck does not have.
+     - The README's timing table: 188.5 CPU minutes and 33 min 39 s, still
+       over (signoff/pending, ci_cpu_budget).
+   * - DR18
+     - cal_fail raised at every end code flags parts whose offset lies
+       inside the last step.
+     - medium-high
+     - One more majority vote at an end code, and cal_fail only if the sampler
+       still calls outward there.
+     - ``cal_bench``: a threshold a quarter code inside each end passes, a
+       quarter code beyond fails, and each sampler stuck at 0 and at 1
+       fails. At code 31 the extra vote repeats the search's last vote, so a
+       threshold less than a step beyond it is flagged (datasheet,
+       Calibration).
+   * - DR19
+     - The step enable's fan-out is a full-rate path that the trims would
+       grow by about 40 loads.
+     - medium-high
+     - A registered enable in three copies of at most 14 loads each, and
+       vote capture registers with a declared two-cycle path.
+     - ``cal_flow`` setup and hold slack at the slow and fast corners:
+       0.114 and 0.124 ns.
+   * - F8
+     - offset_calibrated missed at ff_hot (5.47 mV, up to 9.07 mV in further
+       draws), because one trim served two samplers.
+     - high
+     - A 5-bit offset trim in each sampler, searched on that sampler's own
+       decisions after the preamp trim.
+     - ``offset``, 20 samples at each corner, printing each sampler's
+       residual and every code: worst 1.37, 2.04 and 2.42 mV at tt, ss_cold
+       and ff_hot, no cal_fail.
+   * - F9
+     - The termination's heads, in-leg metal and pin landing are in no
+       simulation.
+     - high
+     - Open.
+     - signoff/pending, termination_true_resistance.
+   * - F10
+     - The StrongARM cross pair's strips were li only, about 180 ohm in
+       series, which capacitance-only extraction does not see.
+     - high
+     - met1 straps on the outa, vss and x strips of the cross pair.
+     - A resistance extraction of the sampler with the unit-capacitor trim
+       still gave 744 ps at ss_cold against 668 ps with capacitance only.
+       Open (signoff/pending, sampler_f10_resistance).
+   * - F11
+     - The layout script holds a router, a generator and a field solver.
+     - medium
+     - Open.
+     - signoff/pending, layout_script_router.
+   * - F12
+     - The cross pairs are mirror-symmetric without NMOS dummies, and the
+       DAC's risers run beside sampler 0 only.
+     - low-medium
+     - Open.
+     - signoff/pending, sampler_f12_matching.
+   * - F13
+     - The trim DAC went non-monotonic at ss_cold, and only a recorded run
+       saw it.
+     - high
+     - A ``dac`` bench at every corner: the preamp DAC swept on the extracted
+       rx_top, each sampler trim searched at every code on the extracted
+       sampler, both referred to the input through the measured gain.
+     - Rows dac_monotonic, sampler0_trim_monotonic and
+       sampler1_trim_monotonic.
+   * - F14
+     - model_eye could not fail on an error in the receiver's model.
+     - medium-high
+     - Rows on the model's own bit errors and on its two search codes
+       against those of the transistor run through rx_cal.
+     - model_errors and model_search_codes at tt; tests/test_model_bench.py
+       shows both failing on a slow preamp pole and a 40 mV threshold.
+   * - F15
+     - model_calibration_sweep measured the DAC's step and range, not the
+       residual that the offset row limits.
+     - medium
+     - The sweep moves each sampler's threshold over 13 mV either side and
+       their difference up to 11.4 mV, with the model's DAC and sampler
+       trims.
+     - model_calibration_sweep and model_calibration_sweep_fails at tt; the
+       planted DAC fault still fails it.
+   * - F16
+     - One discarded step gave a new code one clk cycle, and only the
+       majority hid a two-cycle lag.
+     - medium
+     - The settling allowed is stated: one clk period from the code's edge to
+       the first counted d0 decision (3 ns for d1). cal_bench checks every
+       single vote against the settled decision.
+     - ``cal_bench``: a 1 ns lag passes with no stale vote; a 2 ns lag is
+       reported as detected (5 stale votes), and with an upset of the second
+       vote it moves a code.
+   * - F17
+     - A falling cal_req during a search did not abort it.
+     - medium
+     - A synchronised request that falls during settling, a search or the
+       end-code vote returns to idle with every trim at 16, cal_short low and
+       no cal_done.
+     - ``cal_bench``: a drop in each phase, and a four-cycle drop raised
+       again with new offsets at four alignments, each ending where a fresh
+       calibration ends.
+   * - F18
+     - A stuck sampler ended the calibration on schedule with nothing to
+       tell the chip.
+     - medium
+     - cal_fail, as in DR18.
+     - ``cal_bench`` with each sampler stuck at 0 and at 1; the offset and
+       link rows offset_cal_fail and link_cal_fail.
+   * - F19
+     - The clock phase sweep found neither edge of the window, and ran before
+       the DAC change.
+     - low
+     - Open: a finer sweep on the new design.
+     - signoff/pending, phase_window.
+   * - F20
+     - CI took about 160 CPU minutes, with no room for the sampler trims on
+       a 2-core machine.
+     - high
+     - The shorter calibration of DR17, a trim of one device a bit (19
+       devices a sampler against 94 for the first, unit-capacitor trim).
+     - The README's timing table: 188.5 CPU minutes, still over 180
+       (signoff/pending, ci_cpu_budget).
+   * - F21
+     - The preamp tail track is 0.3 um of met2 at up to 320 uA.
+     - low
+     - Open.
+     - signoff/pending, preamp_tail_track.
+
 Observation from the model
 --------------------------
 

@@ -225,9 +225,12 @@ Calibrated offset above 5 mV at ff_hot
   range short of the largest raw offset at ff_hot"). Narrow reset devices gave
   9.78 mV at ff_hot (20 samples, ``signoff sim``), so the reset width is not
   the cause.
-  offset_calibrated stays in signoff/pending. Closing it needs more preamp
-  gain at ff_hot than one stage gives (entry "Preamp gain of 4 not reached at
-  ff_hot") or a trim for each sampler, which the stretch row asks for too.
+  Closing it needed more preamp gain at ff_hot than one stage gives (entry
+  "Preamp gain of 4 not reached at ff_hot") or a trim for each sampler.
+- Fix, final: each sampler has its own offset trim, searched on its own
+  decisions after the preamp trim. The CI run of e54a248 gave 1.37, 2.04 and
+  2.42 mV worst at tt, ss_cold and ff_hot (20 extracted samples a corner), and
+  the row left signoff/pending.
 
 Characterised preamp loads broke the resistor rules
 ---------------------------------------------------
@@ -481,3 +484,79 @@ Transistor search codes read before the calibration ended
 - Fix: the deck checks that cal_done has risen before it prints any code, and
   prints nothing otherwise, so the row fails. With the final schedule
   cal_done rises 288 ns after cal_req, inside the run.
+
+Sampler trim of current units far too strong
+--------------------------------------------
+
+- Seen: a trim of unit PMOS from the StrongARM tail node to x or y, gate on
+  the bit, gave steps of 15 to 30 mV at the sampler even at l=4, and upper
+  bits weaker than the lower bits together.
+- Cause: with its gate at ground the unit has about 0.4 V more gate drive
+  than the input pair, so even a long minimum device carries a large share
+  of the tail current.
+- Fix: capacitor units on the integration nodes, which only act late in the
+  integration.
+
+Sampler trim lines bounced
+--------------------------
+
+- Seen: with minimum inverters driving the trim lines of NMOS capacitor units
+  (gate on x or y, source and drain on the line), code 16 read 30 mV, and
+  later, with the units as one device a bit, the 7 to 8 step was 0.37 mV at
+  ss_cold and negative at ff_hot.
+- Cause: x couples into a low line through the unit's channel, and a line
+  with a weak pull-down follows the node, so the widest units gave less than
+  their share.
+- Fix: each line's pull-down is about as wide as its unit.
+
+Sampler trim slowed the sampler
+-------------------------------
+
+- Seen: the first drawn trim of 31 unit capacitors on each node, with a
+  driver a unit, gave sampler_clk_q 704 ps at ss_cold and 711 ps at ss,
+  1.62 V, 100 C (631 and 625 ps before), and with 16 units on at the middle
+  code on both sides it cost 88 ps at tt on the schematic.
+- Cause: the units and their wiring add capacitance on x and y, and a trim
+  that loads both nodes at mid code slows every decision.
+- Fix: a sign and magnitude trim that loads neither node at code 16, x and y
+  dropped from the reset drains, and an input pair at l=0.4 against 0.45.
+  sampler_clk_q came back to 673 ps at ss_cold and 668 ps at ss, 1.62 V,
+  100 C (extracted, ``signoff sim``). The end codes still cost about 30 ps at
+  100 C (signoff/pending, sampler_clk_q_trim_ends).
+
+Sampler trim tripled the simulation time
+----------------------------------------
+
+- Seen: with the trim of unit capacitors and a driver a unit, the two
+  samplers extracted to 376 devices and rx_top to 603 against 289. One
+  extracted offset sample at ff_hot took 199 s for 414 simulated ns against
+  113 s for 475 ns before, and the model bench 15 minutes against 4.
+- Cause: every finger of the extraction is a device that ngspice evaluates
+  at every time point.
+- Fix: one device a bit (x units of 0.69, 1.33, 2.39 and 4.40 um, a y unit
+  of 8.74 um in two fingers for bit 4), sized from weights measured on the
+  extracted netlist because the narrow units give more per micron, and one
+  driver a line. The sampler extracts to 59 devices, rx_top to 431, and the
+  same offset sample took 103 to 120 s.
+
+Extracted sampler trim weaker than its schematic
+------------------------------------------------
+
+- Seen: the unit-capacitor trim's range at ff_hot was 37.0 and 34.6 mV
+  either side at the sampler once extracted, about 1.6 times less than on
+  the schematic, and short of the range that the samplers' sigma asks for.
+- Cause: the drawn wiring on x and y adds capacitance that the units must
+  share.
+- Fix: the units of the final trim are sized on the extracted netlist, which
+  gives 72.5 and 68.1 mV at ff_hot (24.5 mV at the input).
+
+Sampler offset at the middle code from unequal x and y loads
+------------------------------------------------------------
+
+- Seen: the trim of one device a bit first put the extracted threshold at
+  code 16 at -21.7 mV at ff_hot.
+- Cause: x carries four gate taps and lines to y's one, about 0.6 fF more,
+  and the threshold moves about 20 mV a femtofarad at ff_hot.
+- Fix: metal copies of x's taps and crossings on y and a met2 plate over vss
+  on y (BALANCE in layout/rx_sampler.py), which brought it to about -3 mV.
+  The plate must be sized again whenever the sampler core's wiring changes.
