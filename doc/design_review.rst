@@ -218,7 +218,7 @@ they say otherwise.
        kick lands and decays long before the other sampler's edge (DR12).
      - ``kick`` on the extracted rx_top: 0.24, 2.46 and 0.44 mV residue, and 313 to 575 ps from the preamp, at tt, ss_cold and ff_hot. ``link`` prints the
        spread of clock-to-output over every decision after calibration, at
-       VTX 0.36 V with the clock phase at 1.7 ns: 437 to 518 ps at ss_cold
+       VTX 0.36 V with clkphase at 1.7 ns: 437 to 518 ps at ss_cold
        (309 to 358 ps at tt, 248 to 289 ps at ff_hot) in the CI run of
        commit 7500375.
    * - F3
@@ -270,10 +270,11 @@ Review of the drawn receiver
 ----------------------------
 
 A fourth review of the plan (DR15 to DR19) and a review of the drawn
-receiver (F8 to F21) came before each sampler got its own offset trim. F9,
-F11 and F21 concern the termination and the layout script and stay open
-for the change that carries the termination's drawn resistance. Results
-come from the CI run named in the README unless they say otherwise.
+receiver (F8 to F21) came before each sampler got its own offset trim, and
+F22 is a finding on the datasheet of this design. F9, F11 and F21 concern
+the termination and the layout script and stay open for the change that
+carries the termination's drawn resistance. Results come from the CI run
+named in the README unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -439,6 +440,13 @@ come from the CI run named in the README unless they say otherwise.
      - low
      - Open.
      - signoff/pending, preamp_tail_track.
+   * - F22
+     - The datasheet put clk half a bit from the benches' phase, and gave
+       neither the clock edge behind the 700 ps clock-to-output nor what a
+       trim step is taken over.
+     - medium
+     - Datasheet words corrected.
+     - No bench; the datasheet.
 
 Observation from the model
 --------------------------

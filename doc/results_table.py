@@ -59,7 +59,8 @@ ROWS = [
     ("step_flatness", "Step flatness after trim (step)", "at most 10%", LINK, True, "{:.2f}"),
     ("trim_high", "Termination at code 0 (trim)", "at least 11 ohm", "extracted", False, "{:.2f}"),
     ("trim_low", "Termination at code 31 (trim)", "at most 6 ohm", "extracted", True, "{:.2f}"),
-    ("trim_step", "Largest trim step within 6 to 11 ohm (trim)", "at most 4%", "extracted", True, "{:.2f}"),
+    ("trim_step", "Largest trim step, fall from one code to the next over the lower resistance, both codes "
+     "within 6 to 11 ohm (trim)", "at most 4%", "extracted", True, "{:.2f}"),
     ("trim_monotonic", "Smallest trim step (trim)", "at least 0%", "extracted", False, "{:.2f}"),
     ("offset_calibrated", "Offset after calibration, worst of 20 samples (offset)", "at most 5 mV", "extracted",
      True, "{:.2f}"),

@@ -54,7 +54,7 @@ Run: the CI run of 2026-12-24 on commit e54a248, .ci/run on a clean clone with a
 | Step flatness after trim (step) | at most 10% | 0.43 | 0.68 | 0.27 | schematic driver, extracted receiver | met |
 | Termination at code 0 (trim) | at least 11 ohm | 11.91 | 13.44 | 11.10 | extracted | met |
 | Termination at code 31 (trim) | at most 6 ohm | 5.27 | 5.96 | 4.93 | extracted | met |
-| Largest trim step within 6 to 11 ohm (trim) | at most 4% | 3.62 | 3.26 | 3.88 | extracted | met |
+| Largest trim step, fall from one code to the next over the lower resistance, both codes within 6 to 11 ohm (trim) | at most 4% | 3.62 | 3.26 | 3.88 | extracted | met |
 | Smallest trim step (trim) | at least 0% | 1.83 | 1.83 | 1.82 | extracted | met |
 | Offset after calibration, worst of 20 samples (offset) | at most 5 mV | 1.37 | 2.04 | 2.42 | extracted | met |
 | Offset before calibration, worst of 20 samples (offset) | reported | 6.3 | 6.0 | 14.4 | extracted |  |
@@ -147,7 +147,9 @@ sweep (doc/phase_window.rst) and the model records (`make model-records`, in
 the datasheet). They were not rerun on this design, and each stands in
 signoff/pending. Their results describe the receiver with one trim for both
 samplers: every block worked at the crossings, with the misses listed there,
-and the clock phase sweep found no error at any phase of a 100 ps grid.
+and the clock phase sweep found no error at any phase of a 100 ps grid. On
+this design a clock phase at the data crossing at the samplers, about half a
+bit from the benches' clk rising 1.2 ns after a bit start, gives bit errors.
 `make sampler-sigma` runs the two samplers alone over 20 mismatch samples at
 each corner; it has not been run on the final trim.
 

@@ -57,8 +57,8 @@ OpenROAD flow.
 | Temperature | 0 C | 27 C | 100 C |
 | ibias | | 20 uA | |
 | Data rate | | 1 Gb/s | |
-| clk, clkb | | 500 MHz, complementary | |
-| Clock phase (clk rising after the start of a bit at the driver input) | | 1.7 ns | |
+| clk, clkb | | 500 MHz, complementary, 50 ps edges (0 to 100%) through 100 ohm | |
+| Clock phase (clk rising after the start of a bit at the driver input) | | 1.2 ns | |
 
 The line is 15 mm of global wire per side, modelled as an RLC ladder of 100
 pi sections with Z0 = 29.9 ohm, 103.4 ohm of series resistance and
@@ -90,7 +90,7 @@ Run: the CI run of 2026-12-24 on commit e54a248, .ci/run on a clean clone with a
 | Step flatness after trim (step) | at most 10% | 0.43 | 0.68 | 0.27 | schematic driver, extracted receiver | met |
 | Termination at code 0 (trim) | at least 11 ohm | 11.91 | 13.44 | 11.10 | extracted | met |
 | Termination at code 31 (trim) | at most 6 ohm | 5.27 | 5.96 | 4.93 | extracted | met |
-| Largest trim step within 6 to 11 ohm (trim) | at most 4% | 3.62 | 3.26 | 3.88 | extracted | met |
+| Largest trim step, fall from one code to the next over the lower resistance, both codes within 6 to 11 ohm (trim) | at most 4% | 3.62 | 3.26 | 3.88 | extracted | met |
 | Smallest trim step (trim) | at least 0% | 1.83 | 1.83 | 1.82 | extracted | met |
 | Offset after calibration, worst of 20 samples (offset) | at most 5 mV | 1.37 | 2.04 | 2.42 | extracted | met |
 | Offset before calibration, worst of 20 samples (offset) | reported | 6.3 | 6.0 | 14.4 | extracted |  |
@@ -131,6 +131,11 @@ truncates and leaves a sampler up to one trim step from its threshold. The
 preamp bandwidth at tt and ss_cold is not met and stands open after three
 recorded attempts (doc/failures.rst), with the figures above. The 2 Gb/s
 stretch row misses at ss_cold.
+
+The sampler clock-to-output figures above (the sampler, kick and link rows)
+come from benches that drive clk and clkb as the operating conditions give.
+These hold for that clock drive. A slower clock edge adds to them, and clk
+from a kit buf_2 cell misses 700 ps at ss_cold.
 
 The link runs also print the figures below, at VTX 0.36 V.
 
@@ -206,17 +211,19 @@ samplers); it has not been rerun on this design.
 
 The samplers decide at the clk and clkb rising edges, so the clock phase sets
 where in the eye at the preamp output each bit is taken. The bench places clk
-rising 1.7 ns after the start of a bit at the driver input. A sweep of the
+rising 1.2 ns after the start of a bit at the driver input. A sweep of the
 whole link at each corner (`make phase-window`, extracted receiver) from
-0.8 to 1.8 ns in 100 ps steps, one bit period, gave no bit error at any phase
-and corner, so the error-free window is the whole bit at the sweep's 100 ps
-resolution. The sweep ran before the trim DAC's unit and steering switches
-were resized and before the sampler trims, and it has not been rerun on this
-design. Its 100 ps grid found neither edge of the window. An estimate from the zero crossings of the receiver input and the
-preamp's pole puts the data crossing at the samplers 319 to 681 ps from the
-sampling edges at 1.7 ns at every corner (doc/phase_window.rst).
+0.3 to 1.3 ns after a bit start in 100 ps steps, one bit period, ran on the
+earlier receiver, before the trim DAC's unit and steering switches were
+resized and before the sampler trims, and found no error there. On this
+design a phase about half a bit from 1.2 ns, where the sampling edge meets
+the data crossing at the samplers, gives bit errors at tt and at ss, 1.8 V,
+27 C, so the error-free window is narrower than the bit. An estimate made on
+the earlier receiver from the zero crossings of the receiver input and the
+preamp's pole put the data crossing at the samplers 319 to 681 ps from the
+sampling edges at 1.2 ns at every corner (doc/phase_window.rst).
 
-![Bit errors against clock phase](plots/phase_window.png)
+![Bit errors against clock phase, the sweep on the earlier receiver](plots/phase_window.png)
 
 ## Sampler offset trim
 
@@ -333,7 +340,9 @@ the recorded `make model-records` of 2026-12-23 (extracted termination):
 ![Termination against code at each corner](plots/termination_codes.png)
 
 The array covers 6 to 11 ohm at the three corners in steps of at most 4%
-(the trim rows of the results), and the flat R_L of 7.7 to 9.1 ohm lies well
+(a step is the fall from one code to the next over the lower of the two
+resistances, between codes that both lie within 6 to 11 ohm), as the trim
+rows of the results show, and the flat R_L of 7.7 to 9.1 ohm lies well
 inside it. At the
 crossings of the specification's ranges the covered span moves with the
 poly resistors' sheet resistance and temperature coefficient, against the
