@@ -35,7 +35,10 @@ vreq cal_req 0 pwl(0 0 10n 0 10.1n {vdd})
 
 xlink dinp dinn clk clkb ibias term4 term3 term2 term1 term0 cal_req rst_n d0 d1 cal_done cal_fail txp txn rxp rxn vdd vtx vss link_top
 
-.tran 10p {tstop}
+* the tolerance and largest step of the link decks, whose eye they move by
+* under 0.01%
+.option reltol=3e-3
+.tran 10p {tstop} 0 25p
 
 .control
 set num_threads=1
