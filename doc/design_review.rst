@@ -393,8 +393,7 @@ named in the README unless they say otherwise.
      - The sweep moves each sampler's threshold over 13 mV either side and
        their difference up to 11.4 mV, with the model's DAC and sampler
        trims.
-     - model_calibration_sweep and model_calibration_sweep_fails at tt; the
-       planted DAC fault still fails it.
+     - model_calibration_sweep and model_calibration_sweep_fails at tt.
    * - F16
      - One discarded step gave a new code one clk cycle, and only the
        majority hid a two-cycle lag.

@@ -560,3 +560,26 @@ Sampler offset at the middle code from unequal x and y loads
 - Fix: metal copies of x's taps and crossings on y and a met2 plate over vss
   on y (BALANCE in layout/rx_sampler.py), which brought it to about -3 mV.
   The plate must be sized again whenever the sampler core's wiring changes.
+
+CI past its time-outs on a slower machine
+-----------------------------------------
+
+- Seen: ``.ci/run`` on a clean clone of 397e8dc, on the 8-core 2 GHz machine
+  of the README's timing, stopped all six link runs at their 40-minute
+  time-out, and an offset sample took about 6 minutes at ss_cold against 77
+  to 124 s in the CI run of e54a248. The CI run of 397e8dc failed after
+  6293 s on its spec and faults checks, the fault check because
+  model_calibration_sweep failed without the fault too.
+- Cause: every run is slower on that machine. With six other ngspice runs
+  beside it, the link at tt took 23 min 10 s, against 7 min 33 s to 9 min
+  15 s a link run in the CI run of e54a248, and the model bench's nine decks,
+  run one after another, took 19 min 33 s against its 20-minute time-out.
+  The link decks and model_eye held the largest internal step at the 10 ps
+  print step: that link run had 102,794 time points in 620 ns.
+- Fix: reltol 3e-3, as in the offset deck, and a 25 ps largest step in the
+  link decks and model_eye. The same link run then had 55,178 time points
+  and took 14 min 3 s; its eye moved from 61.511 to 61.508 mV and its power
+  from 6.8012 to 6.8019 mW, and its errors (0), codes and cal_done stayed
+  the same. The model bench's time-out is signoff's default of 30 minutes
+  again. CI is still over its time and CPU budget (signoff/pending,
+  ci_cpu_budget).
