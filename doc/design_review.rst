@@ -315,8 +315,9 @@ named in the README unless they say otherwise.
        the sampler cell alone. The uncalibrated offset is still measured by
        its own searches (38 ns of each sample), because reading it from the
        search codes needs the DAC step, which the deck does not have.
-     - The README's timing table: 188.5 CPU minutes and 33 min 39 s, still
-       over (signoff/pending, ci_cpu_budget).
+     - The README's timing table: 601.9 CPU minutes and 1 h 28 min 54 s on
+       a slower machine (188.5 and 33 min 39 s in the CI run of e54a248),
+       still over (signoff/pending, ci_cpu_budget).
    * - DR18
      - cal_fail raised at every end code flags parts whose offset lies
        inside the last step.
@@ -432,8 +433,9 @@ named in the README unless they say otherwise.
      - high
      - The shorter calibration of DR17, a trim of one device a bit (19
        devices a sampler against 94 for the first, unit-capacitor trim).
-     - The README's timing table: 188.5 CPU minutes, still over 180
-       (signoff/pending, ci_cpu_budget).
+     - The README's timing table: 601.9 CPU minutes on a slower machine
+       (188.5 in the CI run of e54a248), still over 180 (signoff/pending,
+       ci_cpu_budget).
    * - F21
      - The preamp tail track is 0.3 um of met2 at up to 320 uA.
      - low
