@@ -580,6 +580,6 @@ CI past its time-outs on a slower machine
   link decks and model_eye. The same link run then had 55,178 time points
   and took 14 min 3 s; its eye moved from 61.511 to 61.508 mV and its power
   from 6.8012 to 6.8019 mW, and its errors (0), codes and cal_done stayed
-  the same. The model bench's time-out is signoff's default of 30 minutes
-  again. CI is still over its time and CPU budget (signoff/pending,
-  ci_cpu_budget).
+  the same. The model bench's time-out is now signoff's default of 30
+  minutes; in the CI run of 78729f6 the bench took 19 min 31 s. CI is still
+  over its time and CPU budget (signoff/pending, ci_cpu_budget).
